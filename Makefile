@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------
+# Makefile   build the cells, run the tests, run signoff
+# ------------------------------------------------------------------------
+# make setup      tools and the package (.ci/setup)
+# make cells      place and draw every cell, then write its LEF
+# make test       the tests (python3 -m pytest -q tests)
+# make signoff    the cells, then signoff run signoff/assuredgates.toml
+#
+# make -j N cells places the cells side by side; each solve has one worker.
+
+CELLS = hai22_1 hnor4_1
+RULES = hard.yaml
+
+# asg lies where pip put its scripts, which a pyenv shim may not cover yet.
+export PATH := $(shell python3 -c 'import sysconfig; print(sysconfig.get_path("scripts"))' 2>/dev/null):$(PATH)
+
+.PHONY: setup cells test signoff $(CELLS:%=place-%) $(CELLS:%=lef-%)
+
+setup:
+	bash .ci/setup
+
+# ---- cells ---------------------------------------------------------------
+
+# Every cell is placed before any LEF is written. Both steps always run,
+# since the generator's sources, not only the schematic, decide the GDS.
+cells: $(CELLS:%=lef-%)
+
+$(CELLS:%=place-%): place-%:
+	asg place $* --rules $(RULES)
+
+$(CELLS:%=lef-%): lef-%: $(CELLS:%=place-%)
+	asg lef $*
+
+# ---- tests and sign-off --------------------------------------------------
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/assuredgates.toml

@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------
+# model.py   transistor placement as a CP-SAT integer program
+# ------------------------------------------------------------------------
+
+import math
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from .. import template as frame
+from ..netlist import SUPPLY_NETS
+
+
+class PlaceError(Exception):
+    pass
+
+
+# ---- solver limits -------------------------------------------------------
+# Limits are conflict counts, never seconds, so a run is repeatable.
+
+SEED            = 1
+CONFLICT_LIMIT  = 2_000_000
+GRID            = 5            # nm, the kit's drawing grid
+
+
+@dataclass
+class Finger:
+    name:   str
+    device: str
+    kind:   str
+    drain:  str
+    gate:   str
+    source: str
+    width:  int
+
+
+@dataclass
+class Placement:
+    cell:        str
+    width:       int                 # nm
+    sites:       int
+    nmos_bottom: int                 # nm, outer edge of the NMOS row
+    pmos_top:    int                 # nm, outer edge of the PMOS row
+    columns:     list                # per slot: {"x", "p", "n"}
+    merged:      dict                # row -> list of per-boundary flags
+    contacted:   dict                # row -> list of per-boundary flags
+    fingers:     dict                # finger name -> Finger
+    stats:       dict = field(default_factory=dict)
+
+
+# ---- geometry of one row -------------------------------------------------
+
+def diffusion_lengths(tech):
+    """Gate-edge to gate-edge lengths of a shared contacted, shared
+    uncontacted and broken diffusion, and gate edge to Activ end."""
+    contact_end = tech.cont_to_gate + tech.cont + tech.cont_in_activ
+    contacted   = 2 * tech.cont_to_gate + tech.cont
+    # Leave room for a centred gate pad beside an uncontacted diffusion.
+    pad         = tech.cont + 2 * tech.cont_in_poly
+    uncontacted = max(tech.poly_space, pad // 2 + tech.poly_space - tech.gate_length // 2)
+    broken      = 2 * contact_end + tech.act_space
+    return contacted, uncontacted, broken, contact_end
+
+
+def row_limits(tech, rules):
+    """Outer-edge bounds of each row from the tap rule, pSD and straight gates."""
+    straight = tech.poly_endcap + tech.poly_to_activ
+    nmos_bottom_min = frame.TAP_INSET + straight
+    nmos_top_max    = frame.PSD_UPPER[0] - tech.psd_ngate
+    pmos_top_max    = min(frame.HEIGHT - frame.TAP_INSET - straight,
+                          frame.PSD_UPPER[1] - tech.psd_pgate)
+    pmos_bottom_min = frame.HEIGHT - frame.TAP_INSET - rules.tap_distance
+    nmos_tap_max    = frame.TAP_INSET + rules.tap_distance
+    return {
+        "n_bottom_min": nmos_bottom_min,
+        "n_top_max":    min(nmos_top_max, nmos_tap_max),
+        "p_top_max":    pmos_top_max,
+        "p_bottom_min": pmos_bottom_min,
+    }
+
+
+# ---- fingers -------------------------------------------------------------
+
+def fold(cell, tech, rules):
+    limits = row_limits(tech, rules)
+    widest = {
+        "n": limits["n_top_max"] - limits["n_bottom_min"],
+        "p": limits["p_top_max"] - limits["p_bottom_min"],
+    }
+    fingers = []
+    for device in cell.devices:
+        count = math.ceil(device.width / widest[device.kind])
+        width = device.width // count
+        if width * count != device.width or width % GRID:
+            raise PlaceError(f"{cell.name}: {device.name} w={device.width} nm can't fold "
+                             f"into {count} fingers on the {GRID} nm grid")
+        if width < 150:
+            raise PlaceError(f"{cell.name}: {device.name} finger narrower than Act.a")
+        for index in range(count):
+            name = device.name if count == 1 else f"{device.name}.f{index + 1}"
+            fingers.append(Finger(name, device.name, device.kind, device.drain,
+                                  device.gate, device.source, width))
+    return fingers
+
+
+def internal_nets(cell, fingers):
+    """Nets with two diffusion terminals and nothing else: shared, they need no contact."""
+    diffusion, gates = {}, set()
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            diffusion[net] = diffusion.get(net, 0) + 1
+        gates.add(finger.gate)
+    return {net for net, count in diffusion.items()
+            if count == 2 and net not in gates and net not in cell.ports
+            and net not in SUPPLY_NETS}
+
+
+def column_count(fingers):
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger.gate, {"p": 0, "n": 0})[finger.kind] += 1
+    pairs = sum(min(c["p"], c["n"]) for c in by_gate.values())
+    return len(fingers) - pairs
+
+
+# ---- hints ---------------------------------------------------------------
+
+def chain_order(fingers):
+    """A greedy Euler-like chain: next finger shares the last diffusion net."""
+    order, left = [], list(fingers)
+    while left:
+        current = left.pop(0)
+        order.append(current)
+        tail = current.drain
+        while True:
+            following = next((f for f in left if tail in (f.drain, f.source)), None)
+            if following is None:
+                break
+            left.remove(following)
+            order.append(following)
+            tail = following.source if following.drain == tail else following.drain
+    return order
+
+
+# ---- model ---------------------------------------------------------------
+
+def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=()):
+    fingers = fold(cell, tech, rules)
+    rows = {"p": [f for f in fingers if f.kind == "p"],
+            "n": [f for f in fingers if f.kind == "n"]}
+    if not rows["p"] or not rows["n"]:
+        raise PlaceError(f"{cell.name}: a cell needs both PMOS and NMOS devices")
+    internal = internal_nets(cell, fingers)
+    contacted, uncontacted, broken, contact_end = diffusion_lengths(tech)
+    limits = row_limits(tech, rules)
+    gate = tech.gate_length
+    slots = column_count(fingers)
+    unit = GRID
+
+    model = cp_model.CpModel()
+    max_x = (slots * (gate + broken) + 2 * contact_end) // unit + 10
+
+    # slot positions, gate left edges in grid units
+    xs = [model.NewIntVar(0, max_x, f"x{k}") for k in range(slots)]
+    for k in range(slots - 1):
+        model.Add(xs[k + 1] - xs[k] >= (gate + uncontacted) // unit)
+
+    # assignment and flips
+    assign, flip, normal, flipped = {}, {}, {}, {}
+    for finger in fingers:
+        flip[finger.name] = model.NewBoolVar(f"flip_{finger.name}")
+        for k in range(slots):
+            a = model.NewBoolVar(f"a_{finger.name}_{k}")
+            assign[finger.name, k] = a
+            af = model.NewBoolVar(f"af_{finger.name}_{k}")
+            an = model.NewBoolVar(f"an_{finger.name}_{k}")
+            model.Add(af + an == a)
+            model.AddImplication(af, flip[finger.name])
+            model.AddImplication(an, flip[finger.name].Not())
+            # a and flip imply af; a and not flip imply an
+            model.AddBoolOr([a.Not(), flip[finger.name].Not(), af])
+            model.AddBoolOr([a.Not(), flip[finger.name], an])
+            flipped[finger.name, k] = af
+            normal[finger.name, k] = an
+        model.AddExactlyOne(assign[finger.name, k] for k in range(slots))
+
+    # one device a row and slot, and straight gates shared only by one net
+    occupied = {}
+    for kind, members in rows.items():
+        for k in range(slots):
+            occupied[kind, k] = model.NewBoolVar(f"occ_{kind}_{k}")
+            model.Add(sum(assign[f.name, k] for f in members) == occupied[kind, k])
+    for k in range(slots):
+        model.AddBoolOr([occupied["p", k], occupied["n", k]])
+        for p in rows["p"]:
+            for n in rows["n"]:
+                if p.gate != n.gate:
+                    model.AddBoolOr([assign[p.name, k].Not(), assign[n.name, k].Not()])
+
+    # facing nets
+    def side_net(members, k, net, right):
+        terms = []
+        for f in members:
+            if right:
+                if f.drain == net:
+                    terms.append(normal[f.name, k])
+                if f.source == net:
+                    terms.append(flipped[f.name, k])
+            else:
+                if f.source == net:
+                    terms.append(normal[f.name, k])
+                if f.drain == net:
+                    terms.append(flipped[f.name, k])
+        return sum(terms)
+
+    merged, merged_internal = {}, {}
+    for kind, members in rows.items():
+        nets = sorted({n for f in members for n in (f.drain, f.source)})
+        for k in range(slots - 1):
+            m = model.NewBoolVar(f"m_{kind}_{k}")
+            mi = model.NewBoolVar(f"mi_{kind}_{k}")
+            merged[kind, k], merged_internal[kind, k] = m, mi
+            model.AddImplication(m, occupied[kind, k])
+            model.AddImplication(m, occupied[kind, k + 1])
+            internal_right = []
+            for net in nets:
+                right = side_net(members, k, net, True)
+                left = side_net(members, k + 1, net, False)
+                model.Add(m + right - left <= 1)
+                if net in internal:
+                    internal_right.append(right)
+            model.AddImplication(mi, m)
+            if internal_right:
+                model.Add(mi <= sum(internal_right))
+                model.Add(mi >= m + sum(internal_right) - 1)
+            else:
+                model.Add(mi == 0)
+
+            # gate pitch by the diffusion between
+            both = model.NewBoolVar(f"both_{kind}_{k}")
+            model.AddBoolAnd([occupied[kind, k], occupied[kind, k + 1]]).OnlyEnforceIf(both)
+            model.AddBoolOr([occupied[kind, k].Not(), occupied[kind, k + 1].Not(), both])
+            model.Add(xs[k + 1] - xs[k] >= (gate + broken) // unit
+                      - ((broken - contacted) // unit) * m
+                      - ((contacted - uncontacted) // unit) * mi).OnlyEnforceIf(both)
+
+        # a row broken by one empty column
+        for k in range(slots - 2):
+            gap = model.NewBoolVar(f"hole_{kind}_{k}")
+            model.AddBoolAnd([occupied[kind, k], occupied[kind, k + 1].Not(),
+                              occupied[kind, k + 2]]).OnlyEnforceIf(gap)
+            model.AddBoolOr([occupied[kind, k].Not(), occupied[kind, k + 1],
+                             occupied[kind, k + 2].Not(), gap])
+            model.Add(xs[k + 2] - xs[k] >= (gate + broken) // unit).OnlyEnforceIf(gap)
+
+    # cell edges
+    model.Add(xs[0] >= (frame.SIDE_ACTIV + contact_end) // unit)
+    sites = model.NewIntVar(min_sites, max(min_sites, max_x * unit // frame.SITE + 2), "sites")
+    model.Add(sites * (frame.SITE // unit) >= xs[-1] + (gate + contact_end + frame.SIDE_ACTIV) // unit)
+
+    # ---- rows in y -------------------------------------------------------
+    wide_n = max(f.width for f in rows["n"])
+    wide_p = max(f.width for f in rows["p"])
+    n_bottom = model.NewIntVar(limits["n_bottom_min"] // unit, frame.HEIGHT // unit, "n_bottom")
+    p_top = model.NewIntVar(0, limits["p_top_max"] // unit, "p_top")
+    model.Add(n_bottom + wide_n // unit <= (frame.PSD_UPPER[0] - tech.psd_ngate) // unit)
+
+    # hardening: n-p spacing
+    model.Add((p_top - wide_p // unit) - (n_bottom + wide_n // unit) >= rules.np_spacing // unit)
+
+    # hardening: drain-to-tap distance of the inner edges
+    model.Add(n_bottom + wide_n // unit <= (frame.TAP_INSET + rules.tap_distance) // unit)
+    model.Add(p_top - wide_p // unit >= (frame.HEIGHT - frame.TAP_INSET - rules.tap_distance) // unit)
+
+    # ---- objective -------------------------------------------------------
+    spans = []
+    signal = sorted({n for f in fingers for n in (f.drain, f.gate, f.source)} - set(SUPPLY_NETS))
+    for net in signal:
+        low = model.NewIntVar(0, max_x, f"lo_{net}")
+        high = model.NewIntVar(0, max_x, f"hi_{net}")
+        for f in fingers:
+            if net in (f.drain, f.gate, f.source):
+                for k in range(slots):
+                    model.Add(low <= xs[k]).OnlyEnforceIf(assign[f.name, k])
+                    model.Add(high >= xs[k]).OnlyEnforceIf(assign[f.name, k])
+        spans.append(high - low)
+
+    gap = (p_top - wide_p // unit) - (n_bottom + wide_n // unit)
+    inner_n = n_bottom + wide_n // unit
+    # Weights make the order strict: width, row gap, net spans, then the
+    # NMOS inner edge toward its tap, which fixes the vertical position.
+    w_tie = 1
+    w_span = 2 * frame.HEIGHT // unit
+    w_gap = w_span * (len(signal) * max_x + 1)
+    w_width = w_gap * (frame.HEIGHT // unit + 1)
+    model.Minimize(w_width * sites + w_gap * gap + w_span * sum(spans) + w_tie * inner_n)
+
+    # placements whose routing failed: each as its slots and flips
+    for previous in excluded:
+        literals = []
+        for name, slot, is_flipped in previous:
+            literals.append(assign[name, slot].Not())
+            literals.append(flip[name].Not() if is_flipped else flip[name])
+        model.AddBoolOr(literals)
+
+    # hints from a chain order
+    for kind, members in rows.items():
+        for k, f in enumerate(chain_order(members)[:slots]):
+            model.AddHint(assign[f.name, k], 1)
+
+    # ---- solve -----------------------------------------------------------
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = conflict_limit
+    started = time.process_time()
+    status = solver.Solve(model)
+    elapsed = time.process_time() - started
+    proto = model.Proto()
+    stats = {
+        "variables":   len(proto.variables),
+        "constraints": len(proto.constraints),
+        "conflicts":   solver.NumConflicts(),
+        "cpu_s":       round(elapsed, 2),
+        "status":      solver.StatusName(status),
+    }
+    if status == cp_model.INFEASIBLE:
+        raise PlaceError(f"{cell.name}: placement infeasible under hard.yaml "
+                         f"(np_spacing {rules.np_spacing} nm, tap_distance {rules.tap_distance} nm)")
+    if status != cp_model.OPTIMAL:
+        raise PlaceError(f"{cell.name}: placement not proved optimal within "
+                         f"{conflict_limit} conflicts (status {solver.StatusName(status)})")
+
+    # ---- result ----------------------------------------------------------
+    columns = []
+    for k in range(slots):
+        column = {"x": solver.Value(xs[k]) * unit, "p": None, "n": None}
+        for f in fingers:
+            if solver.Value(assign[f.name, k]):
+                column[f.kind] = {"finger": f.name, "flip": bool(solver.Value(flip[f.name]))}
+        columns.append(column)
+    merged_out = {kind: [bool(solver.Value(merged[kind, k])) for k in range(slots - 1)] for kind in rows}
+    contacted_out = {kind: [not solver.Value(merged_internal[kind, k]) for k in range(slots - 1)]
+                     for kind in rows}
+    signature = tuple((f.name, k, bool(solver.Value(flip[f.name])))
+                      for k in range(slots) for f in fingers if solver.Value(assign[f.name, k]))
+    stats["signature"] = signature
+    return Placement(
+        cell        = cell.name,
+        width       = solver.Value(sites) * frame.SITE,
+        sites       = solver.Value(sites),
+        nmos_bottom = solver.Value(n_bottom) * unit,
+        pmos_top    = solver.Value(p_top) * unit,
+        columns     = columns,
+        merged      = merged_out,
+        contacted   = contacted_out,
+        fingers     = {f.name: f for f in fingers},
+        stats       = stats,
+    )

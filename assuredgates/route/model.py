@@ -1,0 +1,533 @@
+# ------------------------------------------------------------------------
+# model.py   cell routing as a Boolean CP-SAT model on a fine grid
+# ------------------------------------------------------------------------
+
+import math
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from .. import template as frame
+from ..netlist import SUPPLY_NETS
+
+
+class RouteError(Exception):
+    pass
+
+
+# ---- solver limits -------------------------------------------------------
+
+SEED           = 1
+CONFLICT_LIMIT = 400_000
+PIN_ACCESS     = 1               # Via1 access points on Metal2 tracks per pin
+
+# ---- arc costs -----------------------------------------------------------
+# Metal2 and vias cost most, so Metal2 is used only where Metal1 can't close.
+
+COST_M1_PER_UM = 10
+COST_M2_PER_UM = 60
+COST_VIA       = 80
+COST_CONTACT   = 4
+COST_MISSING_CONTACT = 40
+
+
+# ---- elements ------------------------------------------------------------
+
+@dataclass
+class Element:
+    name:     str
+    shapes:   list                # (layer, box)
+    nets:     set                 # nets that may use it
+    cost:     int = 0
+    requires: str = ""            # element that must be used with it
+    keepout:  list = field(default_factory=list)    # (layer, box) kept clear, not drawn
+
+    def all_shapes(self):
+        return self.shapes + self.keepout
+
+
+@dataclass
+class Arc:
+    element: Element
+    ends:    tuple                # two vertex names
+
+
+@dataclass
+class Grid:
+    columns:   list
+    rows:      list
+    vertices:  dict = field(default_factory=dict)   # name -> Element or None (terminal)
+    arcs:      list = field(default_factory=list)
+    pads:      dict = field(default_factory=dict)   # vertex -> Element (pin access)
+    fixed:     list = field(default_factory=list)   # (net, layer, box)
+    straps:    dict = field(default_factory=dict)   # vertex -> Element variants
+    terminals: dict = field(default_factory=dict)   # net -> vertex names
+
+
+def contact_runs(contacts, shortest=1):
+    """Every unbroken run of a strap's contacts, longest first."""
+    runs = []
+    for length in range(len(contacts), shortest - 1, -1):
+        for start in range(0, len(contacts) - length + 1):
+            runs.append(contacts[start:start + length])
+    return runs
+
+
+def round_up(value, step):
+    return -(-value // step) * step
+
+
+def box_around(x, y, half_x, half_y):
+    return (x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+# ---- grid ----------------------------------------------------------------
+
+def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
+    signal = sorted({g.net for g in devices.gates} | {s.net for s in devices.straps}
+                    | set(cell.ports)) 
+    signal = [n for n in signal if n not in SUPPLY_NETS]
+    half = tech.m1_width // 2
+    width = devices.width
+
+    # rows clear of the rails
+    low = frame.RAIL_HALF + tech.m1_space + half
+    high = frame.HEIGHT - frame.RAIL_HALF - tech.m1_space - half
+    rows = [y for y in range(0, frame.HEIGHT, row_pitch) if low <= y <= high]
+    if not rows:
+        raise RouteError(f"{cell.name}: no Metal1 row fits between the rails")
+
+    # columns at contacts, gates and Metal2 tracks
+    tracks = [x for x in range(frame.M2_OFFSET, width, frame.M2_PITCH) if 0 < x < width]
+    columns = sorted({s.x for s in devices.straps} | {g.x for g in devices.gates} | set(tracks))
+
+    grid = Grid(columns, rows)
+
+    # fixed shapes
+    for strap in devices.straps:
+        if strap.net not in SUPPLY_NETS:
+            continue
+        grid.fixed.append((strap.net, "Metal1", strap.box))
+        for contact in strap.contacts:
+            grid.fixed.append((strap.net, "Cont", contact))
+    for gate in devices.gates:
+        grid.fixed.append((gate.net, "GatPoly", gate.box))
+    grid.fixed.append(("VSS", "Metal1", (0, -frame.RAIL_HALF, width, frame.RAIL_HALF)))
+    grid.fixed.append(("VDD", "Metal1", (0, frame.HEIGHT - frame.RAIL_HALF, width,
+                                         frame.HEIGHT + frame.RAIL_HALF)))
+
+    nets = set(signal)
+
+    # Metal1 nodes and wires
+    def m1(i, j):
+        return f"m1_{i}_{j}"
+    for i, x in enumerate(columns):
+        for j, y in enumerate(rows):
+            grid.vertices[m1(i, j)] = Element(m1(i, j), [("Metal1", box_around(x, y, half, half))], set(nets))
+    for j, y in enumerate(rows):
+        for i in range(len(columns) - 1):
+            x0, x1 = columns[i], columns[i + 1]
+            element = Element(f"h_{i}_{j}", [("Metal1", (x0 - half, y - half, x1 + half, y + half))],
+                              set(nets), COST_M1_PER_UM * (x1 - x0) // 1000 + 1)
+            grid.arcs.append(Arc(element, (m1(i, j), m1(i + 1, j))))
+    for i, x in enumerate(columns):
+        for j in range(len(rows) - 1):
+            y0, y1 = rows[j], rows[j + 1]
+            element = Element(f"v_{i}_{j}", [("Metal1", (x - half, y0 - half, x + half, y1 + half))],
+                              set(nets), COST_M1_PER_UM * (y1 - y0) // 1000 + 1)
+            grid.arcs.append(Arc(element, (m1(i, j), m1(i, j + 1))))
+
+    # Metal2 nodes, wires and vias on the tracks
+    half2 = tech.m2_width // 2
+    via_half = tech.via // 2
+    m1_pad = (via_half + tech.m1_via_enc, via_half + tech.m1_via_endcap)
+    m2_pad = (via_half + tech.m2_via_enc, via_half + tech.m2_via_endcap)
+    # An access pad as narrow as the via's enclosure and as long as M1.d
+    # then asks, in either direction.
+    pad_narrow = round_up(via_half + tech.m1_via_enc, 10)
+    pad_long = round_up(-(-tech.m1_area // (2 * pad_narrow)), 20) // 2
+    pin_pad = (pad_narrow, max(pad_long, via_half + tech.m1_via_endcap))
+    for i, x in enumerate(columns):
+        if x not in tracks:
+            continue
+        for j, y in enumerate(rows):
+            name = f"m2_{i}_{j}"
+            grid.vertices[name] = Element(name, [("Metal2", box_around(x, y, half2, half2))], set(nets))
+            # Via1 and access pads in both orientations of the Metal1 endcap
+            for turn, pad in (("v", m1_pad), ("h", m1_pad[::-1])):
+                via = Element(f"via{turn}_{i}_{j}", [
+                    ("Via1",   box_around(x, y, via_half, via_half)),
+                    ("Metal1", box_around(x, y, *pad)),
+                    ("Metal2", box_around(x, y, *m2_pad)),
+                ], set(nets), COST_VIA)
+                grid.arcs.append(Arc(via, (m1(i, j), name)))
+            # Draw each access pad square and as large as M1.d asks, so a pin
+            # meets the area rule by its pad. Keep the access via's Metal2
+            # clear of other nets' Metal2, or the block router finds it blocked.
+            grid.pads[m1(i, j)] = [
+                Element(f"pad{turn}_{i}_{j}", [("Metal1", box_around(x, y, *half_sides))],
+                        set(nets), keepout=[("Metal2", box_around(x, y, *m2_pad))])
+                for turn, half_sides in (("v", pin_pad), ("h", pin_pad[::-1]))]
+        for j in range(len(rows) - 1):
+            y0, y1 = rows[j], rows[j + 1]
+            element = Element(f"w2_{i}_{j}", [("Metal2", (x - half2, y0 - half2, x + half2, y1 + half2))],
+                              set(nets), COST_M2_PER_UM * (y1 - y0) // 1000 + 1)
+            grid.arcs.append(Arc(element, (f"m2_{i}_{j}", f"m2_{i}_{j + 1}")))
+
+    # gate contacts in the channel
+    pad_poly = tech.cont // 2 + tech.cont_in_poly
+    cont_half = tech.cont // 2
+    m1_cont = (cont_half + tech.m1_cont_endcap, cont_half)
+    for gate in devices.gates:
+        vertex = f"gate_{gate.slot}"
+        grid.vertices[vertex] = None
+        grid.terminals.setdefault(gate.net, []).append(vertex)
+        i = columns.index(gate.x)
+        for j, y in enumerate(rows):
+            if y - cont_half - tech.polycont_activ < devices.n_top:
+                continue
+            if y + cont_half + tech.polycont_activ > devices.p_bottom:
+                continue
+            if y - pad_poly - tech.poly_to_activ < devices.n_top:
+                continue
+            if y + pad_poly + tech.poly_to_activ > devices.p_bottom:
+                continue
+            for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
+                element = Element(f"gc{turn}_{gate.slot}_{j}", [
+                    ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
+                    ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
+                    ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
+                ], {gate.net}, COST_CONTACT)
+                grid.arcs.append(Arc(element, (vertex, m1(i, j))))
+
+    # diffusion straps as terminals, each a choice of contact runs
+    for index, strap in enumerate(devices.straps):
+        if strap.net in SUPPLY_NETS:
+            continue
+        vertex = f"strap_{index}"
+        grid.vertices[vertex] = None
+        grid.terminals.setdefault(strap.net, []).append(vertex)
+        variants = []
+        # Keep two contacts where there are two, so a strap alone meets M1.d.
+        for number, contacts in enumerate(contact_runs(strap.contacts, min(2, len(strap.contacts)))):
+            box = (strap.box[0], contacts[0][1] - tech.m1_cont_endcap,
+                   strap.box[2], contacts[-1][3] + tech.m1_cont_endcap)
+            shapes = [("Metal1", box)] + [("Cont", c) for c in contacts]
+            missing = len(strap.contacts) - len(contacts)
+            variant = Element(f"sv_{index}_{number}", shapes, {strap.net},
+                              COST_MISSING_CONTACT * missing)
+            variants.append(variant)
+            for name, element in list(grid.vertices.items()):
+                if element is None or not name.startswith("m1_"):
+                    continue
+                if touches(element.shapes[0][1], box):
+                    link = Element(f"at_{index}_{number}_{name}", [], {strap.net}, 0)
+                    link.requires = variant.name
+                    grid.arcs.append(Arc(link, (vertex, name)))
+        grid.straps[vertex] = variants
+
+    # nets of ports with no device terminal can't be drawn
+    for port in cell.ports:
+        if port not in SUPPLY_NETS and port not in grid.terminals:
+            raise RouteError(f"{cell.name}: port {port} reaches no device")
+
+    prune(grid, tech)
+    return grid
+
+
+SPACING = {
+    "Metal1":  "m1_space",
+    "Metal2":  "m2_space",
+    "GatPoly": "poly_space",
+    "Cont":    "cont_space",
+    "Via1":    "via_space",
+}
+
+CUTS = ("Cont", "Via1")
+
+
+def elements(grid):
+    for element in grid.vertices.values():
+        if element is not None:
+            yield element
+    for arc in grid.arcs:
+        yield arc.element
+    for pads in grid.pads.values():
+        yield from pads
+    for variants in grid.straps.values():
+        yield from variants
+
+
+def prune(grid, tech):
+    """Take away the nets that would short or crowd a fixed shape."""
+    for element in elements(grid):
+        for layer, box in element.shapes:
+            space = getattr(tech, SPACING[layer])
+            for net, fixed_layer, fixed_box in grid.fixed:
+                if fixed_layer != layer:
+                    continue
+                if layer in CUTS:
+                    if distance(box, fixed_box) < space:
+                        element.nets = set()
+                    continue
+                if touches(box, fixed_box) or distance(box, fixed_box) < space:
+                    element.nets &= {net}
+
+
+# ---- model ---------------------------------------------------------------
+
+@dataclass
+class Routing:
+    cell:     str
+    shapes:   dict                # net -> list of (layer, box)
+    stats:    dict
+
+
+def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACCESS,
+          row_pitch=frame.M1_ROW_PITCH):
+    grid = build_grid(cell, devices, tech, row_pitch)
+    nets = sorted(grid.terminals)
+    model = cp_model.CpModel()
+
+    # usage of every element by every net that may use it
+    use = {}
+    for element in elements(grid):
+        for net in sorted(element.nets):
+            use[net, element.name] = model.NewBoolVar(f"u_{net}_{element.name}")
+    by_element = {}
+    for (net, name), var in use.items():
+        by_element.setdefault(name, []).append((net, var))
+    for name, entries in by_element.items():
+        if len(entries) > 1:
+            model.AddAtMostOne(var for _, var in entries)
+
+    def used(net, element):
+        return use.get((net, element.name))
+
+    # arcs need both ends
+    vertex_element = {name: e for name, e in grid.vertices.items() if e is not None}
+    for arc in grid.arcs:
+        for net in arc.element.nets:
+            var = use[net, arc.element.name]
+            for end in arc.ends:
+                element = vertex_element.get(end)
+                if element is None:
+                    if end not in grid.terminals.get(net, []):
+                        model.Add(var == 0)
+                    continue
+                end_var = use.get((net, element.name))
+                if end_var is None:
+                    model.Add(var == 0)
+                else:
+                    model.AddImplication(var, end_var)
+
+    # one contact run a strap, and links only through it
+    for vertex, variants in grid.straps.items():
+        net = next(iter(variants[0].nets))
+        model.AddExactlyOne(use[net, v.name] for v in variants)
+    for arc in grid.arcs:
+        if arc.element.requires:
+            for net in arc.element.nets:
+                model.AddImplication(use[net, arc.element.name], use[net, arc.element.requires])
+
+    # spacing between elements
+    add_conflicts(model, grid, tech, use)
+
+    # ---- connectivity: one Boolean flow per sink --------------------------
+    flow_count = 0
+    pads = {}
+    for net in nets:
+        terminals = grid.terminals[net]
+        root = terminals[0]
+        sinks = [(t, None) for t in terminals[1:]]
+        if net in cell.ports:
+            for index in range(pin_access):
+                choice = {}
+                for vertex, options in grid.pads.items():
+                    if (net, grid.vertices[vertex].name) not in use:
+                        continue
+                    for pad in options:
+                        if net in pad.nets:
+                            choice[vertex, pad.name] = model.NewBoolVar(f"pin_{net}_{index}_{pad.name}")
+                if not choice:
+                    raise RouteError(f"{cell.name}: pin {net} has no Metal2 track to reach")
+                model.AddExactlyOne(choice.values())
+                at_vertex = {}
+                for (vertex, pad_name), var in choice.items():
+                    at_vertex.setdefault(vertex, []).append(var)
+                    pads.setdefault((net, vertex, pad_name), []).append(var)
+                sinks.append((None, {v: sum(vs) for v, vs in at_vertex.items()}))
+        for number, (sink, choice) in enumerate(sinks):
+            inflow = {}
+            for arc in grid.arcs:
+                if net not in arc.element.nets:
+                    continue
+                arc_var = use[net, arc.element.name]
+                a, b = arc.ends
+                forward = model.NewBoolVar("")
+                backward = model.NewBoolVar("")
+                flow_count += 2
+                model.Add(forward + backward <= arc_var)
+                inflow.setdefault(b, []).append(forward)
+                inflow.setdefault(a, []).append(backward)
+                inflow.setdefault(("out", a), []).append(forward)
+                inflow.setdefault(("out", b), []).append(backward)
+            vertices = {v for key in inflow for v in ([key[1]] if isinstance(key, tuple) else [key])}
+            for vertex in vertices:
+                balance = sum(inflow.get(vertex, [])) - sum(inflow.get(("out", vertex), []))
+                demand = 0
+                if vertex == root:
+                    demand = -1
+                elif sink is not None and vertex == sink:
+                    demand = 1
+                elif choice is not None and vertex in choice:
+                    demand = choice[vertex]
+                model.Add(balance == demand)
+            if sink is not None and sink not in vertices:
+                raise RouteError(f"{cell.name}: net {net} terminal {sink} has no reachable wire")
+
+
+    # chosen pads are drawn, on their net, one via pitch apart on a track
+    chosen = {}
+    for (net, vertex, pad_name), choices in pads.items():
+        model.Add(sum(choices) == use[net, pad_name])
+        model.AddImplication(use[net, pad_name], use[net, grid.vertices[vertex].name])
+        chosen.setdefault((net, vertex), []).extend(choices)
+    for (net, vertex), choices in chosen.items():
+        i, j = (int(v) for v in vertex.split("_")[1:])
+        above = chosen.get((net, f"m1_{i}_{j + 1}"), [])
+        model.Add(sum(choices) + sum(above) <= 1)
+    for options in grid.pads.values():
+        for pad in options:
+            for net in pad.nets:
+                if (net, pad.name) in use and not any(key[0] == net and key[2] == pad.name for key in pads):
+                    model.Add(use[net, pad.name] == 0)
+
+    # ---- objective ---------------------------------------------------------
+    costs = [arc.element.cost * use[net, arc.element.name]
+             for arc in grid.arcs for net in arc.element.nets if arc.element.cost]
+    costs += [v.cost * use[net, v.name] for variants in grid.straps.values()
+              for v in variants for net in v.nets if v.cost]
+    model.Minimize(sum(costs))
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = conflict_limit
+    started = time.process_time()
+    status = solver.Solve(model)
+    elapsed = time.process_time() - started
+    proto = model.Proto()
+    booleans = sum(1 for v in proto.variables if list(v.domain) == [0, 1])
+    stats = {
+        "booleans":    booleans,
+        "constraints": len(proto.constraints),
+        "conflicts":   solver.NumConflicts(),
+        "cpu_s":       round(elapsed, 2),
+        "status":      solver.StatusName(status),
+        "rows":        len(grid.rows),
+        "columns":     len(grid.columns),
+    }
+    if status == cp_model.INFEASIBLE:
+        raise RouteError(f"{cell.name}: routing infeasible on the {row_pitch} nm grid "
+                         f"({len(grid.columns)} columns, {len(grid.rows)} rows)")
+    if status != cp_model.OPTIMAL:
+        raise RouteError(f"{cell.name}: routing not proved within {conflict_limit} conflicts "
+                         f"(status {solver.StatusName(status)})")
+
+    # ---- result ------------------------------------------------------------
+    shapes = {}
+    for element in elements(grid):
+        for net in element.nets:
+            var = use.get((net, element.name))
+            if var is not None and solver.Value(var):
+                shapes.setdefault(net, []).extend(element.shapes)
+    return Routing(cell.name, shapes, stats)
+
+
+def add_conflicts(model, grid, tech, use):
+    items = [e for e in elements(grid) if e.nets]
+    buckets = bucket(items)
+    for a, b, kinds in near_pairs(items, buckets, tech):
+        pair_constraint(model, a, b, use, kinds)
+
+
+CELL = 1000
+
+
+def bucket(items):
+    buckets = {}
+    for element in items:
+        for _, box in element.all_shapes():
+            for bx in range((box[0] - 300) // CELL, (box[2] + 300) // CELL + 1):
+                for by in range((box[1] - 300) // CELL, (box[3] + 300) // CELL + 1):
+                    buckets.setdefault((bx, by), []).append(element)
+    return buckets
+
+
+def candidates(element, buckets):
+    found = {}
+    for _, box in element.all_shapes():
+        for bx in range(box[0] // CELL, box[2] // CELL + 1):
+            for by in range(box[1] // CELL, box[3] // CELL + 1):
+                for other in buckets.get((bx, by), []):
+                    found[id(other)] = other
+    return found.values()
+
+
+def clash(a, b, tech):
+    """The kinds of crowding between two elements: 'cut' for cuts too close,
+    whatever their nets, and 'metal' for shapes that two nets can't share."""
+    kinds = set()
+    for layer_a, box_a in a.all_shapes():
+        for layer_b, box_b in b.all_shapes():
+            if layer_a != layer_b:
+                continue
+            space = getattr(tech, SPACING[layer_a])
+            if layer_a in CUTS:
+                if distance(box_a, box_b) < space and box_a != box_b:
+                    kinds.add("cut")
+            elif distance(box_a, box_b) < space or touches(box_a, box_b):
+                kinds.add("metal")
+    return kinds
+
+
+def near_pairs(items, buckets, tech):
+    seen = set()
+    for a in items:
+        for b in candidates(a, buckets):
+            if b is a:
+                continue
+            key = (a.name, b.name) if a.name < b.name else (b.name, a.name)
+            if key in seen:
+                continue
+            seen.add(key)
+            kinds = clash(a, b, tech)
+            if kinds:
+                yield a, b, kinds
+
+
+def pair_constraint(model, a, b, use, kinds):
+    # cuts: never both, whatever the nets
+    if "cut" in kinds:
+        model.Add(sum(use[n, a.name] for n in a.nets if (n, a.name) in use)
+                  + sum(use[n, b.name] for n in b.nets if (n, b.name) in use) <= 1)
+    # metal: never two nets
+    if "metal" in kinds:
+        for net in a.nets:
+            if (net, a.name) not in use:
+                continue
+            others = [use[m, b.name] for m in b.nets if m != net and (m, b.name) in use]
+            if others:
+                model.Add(use[net, a.name] + sum(others) <= 1)

@@ -1,0 +1,163 @@
+=======================
+assuredgates: review
+=======================
+
+1. Sources
+==========
+
+This is the project's own table of the review findings on the plan. The
+findings R1 to R13 are those of the design review; S1 and
+S2 are the two cases of the second review (issue 6), which was made by
+reading the plan and the specification, with nothing simulated. Each row
+gives the failing case in short, the fix that the plan or the project takes
+(or why there is none), and the test or run that covers it.
+
+Severity is high where the case stores wrong data, or stops release 1 from
+signing off or CI from ending in time; medium where a figure or a check would
+be wrong or miss a fault; low where a bench could not start.
+
+2. Findings
+===========
+
+Table 1 lists every finding. A row that says "not yet run" names the issue
+or stage (the architecture, Section 1, Figure 1) whose run will cover it.
+
+.. list-table:: Table 1. Review findings and their coverage
+   :header-rows: 1
+   :widths: 6 7 29 30 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - high
+     - Synthesis maps accum16 to hdffg alone, so the routed block lacks
+       hdffor, hai22_1 and hnor4_1.
+     - accum16 gets a two-channel operand select (hai22_1) and a registered
+       zero flag (hnor4_1, hdffor); the RTL instantiates both gates by name.
+     - Not yet run: the blocks issue (stage 5, ``asg block``) counts each
+       central cell in accum16 right after synthesis.
+   * - R2
+     - high
+     - About 3,900 core-seconds of ngspice overrun the budget for
+       characterisation and study.
+     - One ngspice process per table row, rise and fall in one run, five
+       bisection steps from a seeded bracket, study benches run once.
+     - Not yet run: characterisation (stage 4); the first CI run that holds
+       every step resets the budget from the times that .ci/run prints.
+   * - R3
+     - high
+     - signoff's logic check moves A while CLK is high, so a correct hdffg
+       fails every logic item.
+     - hdffg gets a ``vectors`` sequence that moves A only while CLK is low;
+       its constraint arcs carry 'tool:' rows and an own check stands in.
+     - Not yet run: the hdffg issue, with its characterisation (stage 4).
+   * - R4
+     - high
+     - signoff refuses hdffor's leading-edge D setup, and hdffg's A fall hold
+       is never disturbed.
+     - Table 4 rewritten: trailing-edge D setup and hold for hdffor; for
+       hdffg's A, a leading-edge fall setup, a trailing rise setup and a
+       rise hold only.
+     - Not yet run: the flop issues, through ``asg char`` (stage 4) and
+       signoff's liberty and arcs.
+   * - R5
+     - high
+     - A transmission gate puts two storage-node drains 0.13 um apart, which
+       no storage spacing can hold.
+     - The flops use clocked inverters between stages; the spacing is a
+       straight-line distance across rows, between pairs named in
+       hard.yaml.
+     - Not yet run: the flop issues, measured by the hardening checker
+       (stage 2) as spec row storage_spacing.
+   * - R6
+     - high
+     - Four full block flows on 2 cores take up to 36 minutes against 14 in
+       the budget.
+     - The four comparison runs stop at global routing and say so; only
+       accum16 kit+asg is routed to GDS.
+     - Not yet run: the blocks issue (stage 5), timed by .ci/run.
+   * - R7
+     - medium
+     - ``asg check`` ran logic before any Liberty existed, and ``--only``
+       judged every cell, placed or not.
+     - ``asg check`` runs signoff/cell.toml for one cell (``-D cell=CELL``)
+       and adds logic only once the cell has Liberty.
+     - Not yet run: ``asg check`` (stage 2); this issue writes
+       signoff/cell.toml.
+   * - R8
+     - medium
+     - OpenSTA charges hdffor's clock energy in 75 % of cycles where bit 15
+       of sample16 is clocked in 50 %.
+     - The block report adds a power figure from the fitted energy model and
+       counted events, checked by an ngspice run of bit 15.
+     - Not yet run: the study (the architecture, Section 7) with the blocks
+       (stage 5).
+   * - R9
+     - medium
+     - One clock edge for both libraries adds a clock inverter per flop to
+       one of them.
+     - The clock edge is an RTL parameter; each library is synthesised on
+       its own edge.
+     - Not yet run: the blocks issue (stage 5).
+   * - R10
+     - medium
+     - Dropping the tap constraint may return the same layout, so the fault
+       is caught only by chance.
+     - The objective pulls the PMOS and NMOS rows together, so a clean cell
+       sits at the tap limit and a patched one beyond it.
+     - Not yet run: the hardening checker issue, with the fault
+       drop_tap_constraint and a test of which cells have a tight tap
+       constraint.
+   * - R11
+     - medium
+     - Critical-charge bisection has no upper bracket in states that never
+       upset.
+     - A probe at the charge ceiling first; 'no upset up to the ceiling' is
+       reported as such; nodes are struck only in their holding phase.
+     - Not yet run: the study's critical-charge part (the
+       architecture, Section 7).
+   * - R12
+     - medium
+     - Six Metal1 tracks and a horizontal Metal2 leave pins that miss every
+       Metal2 track, and the flop's routing model is large.
+     - Metal1 on a 0.21 um grid with poly jumpers, Metal2 vertical at
+       0.48 um, two Via1 access points per pin, model sizes reported.
+     - ``asg place``, model sizes in doc/cells.rst; pin access in
+       tests/test_access.py.
+   * - R13
+     - low
+     - accum16 has no reset, so its Icarus run stays at X, and no clock
+       period is given.
+     - Both blocks get a clear input that forces A = 1 and D = 0; benches
+       run at 20 ns and the study reports the shortest period.
+     - Not yet run: the blocks issue (stage 5).
+   * - S1 (second review)
+     - high
+     - A leading-edge flop drives hdffg's A, A falls just after CLK rises,
+       and hdffg stores D while timing shows over 19 ns of slack.
+     - Rule for hdffg's description: A is launched at the trailing edge
+       only; ``asg block`` fails on any path to A launched at the leading
+       edge, block inputs included, and the datasheet states it as a
+       condition of use. On signoff/pending as plan:review:S1.
+     - Not yet run: hdffg is not built; the hdffg issue (stage 4) and
+       ``asg block`` (stage 5).
+   * - S2 (second review)
+     - high
+     - hdffor loses the race to a falling D, Q rises for up to half a cycle
+       and falls back, and a test of the stored value passes.
+     - Rule for hdffor's description: the race test fails if Q leaves its
+       low level at any time before the trailing edge, at the fastest and
+       slowest D slews, at both corners. On signoff/pending as
+       plan:review:S2.
+     - Not yet run: hdffor is not built; the hdffor issue, in its
+       characterisation (stage 4).
+
+3. Runs in this issue
+=====================
+
+Only R12 is run in this issue. The other rows stay "not yet run" until the
+issue named in their last column lands, and the cells, blocks and study
+parts that they need are on signoff/pending.

@@ -1,0 +1,32 @@
+# assuredgates
+
+assuredgates is a hardened add-on to the IHP SG13G2 standard cells (sg13g2_stdcell) for the slow read-out registers of detector electronics. Its cells sit in the kit's rows (height 3.78 um, site CoreSite), abut the kit's cells in every flip, and tie their wells inside each cell. Hardening comes from layout rules in hard.yaml (tap distance, storage-node spacing, NMOS to PMOS spacing and straight gates), never from enclosed gates. The first release is the central set: the gated flops hdffg and hdffor, and the gates hai22_1 and hnor4_1.
+
+The cells are generated, not drawn by hand. Each starts as a SPICE schematic written by hand in cells/. `asg place` orders and folds its transistors with a CP-SAT integer program, routes it on the cell's track grid with a SAT model, and writes the GDS with klayout.db; `asg lef` writes its LEF from that GDS. The design is described in doc/, and doc/design_review.rst tracks the review findings.
+
+## Setting up and running
+
+On a fresh machine, from the project's root, these two commands install what is missing and run the main job (build every cell, then sign off the library):
+
+    bash .ci/setup
+    make signoff
+
+`.ci/setup` installs from Debian's packages only a tool that is missing, then the package with `python3 -m pip install -e '.[test]'`. `make cells` builds the cells alone, into build/.
+
+## Tests
+
+    python3 -m pytest -q tests
+
+`make test` runs the same command. `.ci/run` is CI: it sets up, builds both cells, runs the tests and a whole `signoff run`, then prints signoff/pending and each step's wall time.
+
+## Tools
+
+The project needs these tools on PATH: `signoff`, which judges the library and comes with the machine (it is no Debian or PyPI package); KLayout, Magic, Netgen and ngspice; and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff run signoff/assuredgates.toml` runs every check; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items stand in signoff/pending, each with its reason.
+
+Where the plan names a package that is not served under that name, the nearest one is used:
+
+| Plan names | Used |
+|---|---|
+| OR-Tools | `ortools` from PyPI |
+| Netgen | Debian's `netgen-lvs`, whose command `netgen-lvs` .ci/setup links as `netgen` |
+| Magic | none: Debian 13 serves no `magic`, so it must come with the machine |
