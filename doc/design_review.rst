@@ -7,7 +7,7 @@ assuredgates: review
 
 This is the project's own table of the review findings on the plan. The
 findings R1 to R13 are those of the design review; S1 and
-S2 are the two cases of the second review (issue 6), which was made by
+S2 are the two cases of the second review of the plan, which was made by
 reading the plan and the specification, with nothing simulated. Each row
 gives the failing case in short, the fix that the plan or the project takes
 (or why there is none), and the test or run that covers it.
@@ -125,8 +125,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        Metal2 track, and the flop's routing model is large.
      - Metal1 on a 0.21 um grid with poly jumpers, Metal2 vertical at
        0.48 um, two Via1 access points per pin, model sizes reported.
-     - ``asg place``, model sizes in doc/cells.rst; pin access in
-       tests/test_access.py.
+     - ``asg place``, model sizes in doc/cells.rst; pin access measured by
+       tests/test_access.py and tests/test_cell_views.py. hnor4_1 offers one
+       access point a pin, not two, and hai22_1 does not route yet; both
+       are on signoff/pending.
    * - R13
      - low
      - accum16 has no reset, so its Icarus run stays at X, and no clock

@@ -16,15 +16,15 @@ MACRO hnor4_1
     PORT
       LAYER Metal1 ;
         RECT 0.18 0.55 0.34 1.39 ;
-        RECT 1.2 0.55 1.52 1.39 ;
+        RECT 1.2 0.55 1.52 1.36 ;
         RECT 2.22 0.55 2.48 1.39 ;
+        RECT 0.75 1.36 1.52 1.39 ;
         RECT 0.18 1.39 2.48 1.55 ;
-        RECT 2.32 1.55 2.48 2.23 ;
-        RECT 2.22 2.23 2.48 2.58 ;
-        RECT 2.22 2.58 2.55 2.86 ;
-        RECT 1.36 2.86 2.55 2.88 ;
-        RECT 1.36 2.88 2.48 3.02 ;
-        RECT 1.71 3.02 2 3.23 ;
+        RECT 0.75 1.55 1.17 1.58 ;
+        RECT 2.32 1.55 2.48 2.295 ;
+        RECT 2.22 2.295 2.48 2.65 ;
+        RECT 1.71 2.65 2.48 2.81 ;
+        RECT 1.965 2.81 2.48 3.02 ;
         RECT 2.22 3.02 2.48 3.23 ;
         RECT 2.22 3.23 2.38 3.235 ;
     END
@@ -34,7 +34,9 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.33 1.74 0.63 2.04 ;
+        RECT 0.435 1.76 0.595 1.78 ;
+        RECT 0.27 1.78 0.69 2 ;
+        RECT 0.435 2 0.595 2.02 ;
     END
   END A
   PIN B
@@ -42,7 +44,10 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.81 1.74 1.11 2.04 ;
+        RECT 0.945 1.76 1.105 1.81 ;
+        RECT 0.88 1.81 1.105 2.1 ;
+        RECT 0.85 2.1 1.105 2.39 ;
+        RECT 0.85 2.39 1.07 2.52 ;
     END
   END B
   PIN C
@@ -50,8 +55,9 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.29 1.74 1.59 2.04 ;
-        RECT 1.59 1.76 1.615 2.02 ;
+        RECT 1.455 1.76 1.615 2.39 ;
+        RECT 1.36 1.81 1.455 2.31 ;
+        RECT 1.33 1.89 1.36 2.31 ;
     END
   END C
   PIN D
@@ -60,11 +66,9 @@ MACRO hnor4_1
     PORT
       LAYER Metal1 ;
         RECT 1.965 1.76 2.125 1.81 ;
-        RECT 1.84 1.81 2.125 2.02 ;
-        RECT 1.84 2.02 2 2.23 ;
-        RECT 1.36 2.23 2 2.37 ;
-        RECT 1.29 2.37 2 2.6 ;
-        RECT 1.29 2.6 1.59 2.67 ;
+        RECT 1.84 1.81 2.125 1.89 ;
+        RECT 1.81 1.89 2.125 2.02 ;
+        RECT 1.81 2.02 2.03 2.31 ;
     END
   END D
   PIN VDD
@@ -90,14 +94,14 @@ MACRO hnor4_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.88 2.23 1.105 2.63 ;
-      RECT 0.69 2.86 1.105 3.08 ;
+      RECT 1.2 2.65 1.52 2.86 ;
+      RECT 0.69 2.86 1.52 3.23 ;
     LAYER Metal2 ;
       RECT 2.3 0.53 2.5 3.25 ;
-      RECT 1.82 1.37 2.02 2.09 ;
-      RECT 0.38 1.58 0.58 2.3 ;
-      RECT 1.82 2.84 2.02 3.56 ;
-      RECT 0.86 2.95 1.06 3.67 ;
+      RECT 0.86 1.37 1.06 2.09 ;
+      RECT 1.34 1.37 1.54 2.09 ;
+      RECT 1.34 2.63 1.54 3.35 ;
+      RECT 0.86 2.84 1.06 3.56 ;
   END
 END hnor4_1
 

@@ -53,7 +53,7 @@ def test_single_row_grid_is_unroutable():
     tech = template.tech()
     placement = place(cell, tech, rules.read_rules(ROOT / "hard.yaml"))
     # A 2.52 um pitch leaves one Metal1 row between the rails.
-    with pytest.raises(RouteError, match="infeasible"):
+    with pytest.raises(RouteError, match="routing infeasible"):
         route(cell, devices(placement, tech), tech, row_pitch=2520)
 
 

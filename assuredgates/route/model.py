@@ -219,8 +219,9 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
         grid.vertices[vertex] = None
         grid.terminals.setdefault(strap.net, []).append(vertex)
         variants = []
-        # Keep two contacts where there are two, so a strap alone meets M1.d.
-        for number, contacts in enumerate(contact_runs(strap.contacts, min(2, len(strap.contacts)))):
+        # A short run frees a routing row; the drawing checks M1.d on the
+        # merged net.
+        for number, contacts in enumerate(contact_runs(strap.contacts)):
             box = (strap.box[0], contacts[0][1] - tech.m1_cont_endcap,
                    strap.box[2], contacts[-1][3] + tech.m1_cont_endcap)
             shapes = [("Metal1", box)] + [("Cont", c) for c in contacts]
@@ -271,6 +272,15 @@ def elements(grid):
 
 def prune(grid, tech):
     """Take away the nets that would short or crowd a fixed shape."""
+    crowd(grid, tech)
+
+    # Keep nets in a fixed order, since the model's variable order, and so
+    # its solution, follows them; set order changes from run to run.
+    for element in elements(grid):
+        element.nets = sorted(element.nets)
+
+
+def crowd(grid, tech):
     for element in elements(grid):
         for layer, box in element.shapes:
             space = getattr(tech, SPACING[layer])
@@ -384,7 +394,7 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
                 inflow.setdefault(("out", a), []).append(forward)
                 inflow.setdefault(("out", b), []).append(backward)
             vertices = {v for key in inflow for v in ([key[1]] if isinstance(key, tuple) else [key])}
-            for vertex in vertices:
+            for vertex in sorted(vertices):
                 balance = sum(inflow.get(vertex, [])) - sum(inflow.get(("out", vertex), []))
                 demand = 0
                 if vertex == root:
@@ -395,7 +405,7 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
                     demand = choice[vertex]
                 model.Add(balance == demand)
             if sink is not None and sink not in vertices:
-                raise RouteError(f"{cell.name}: net {net} terminal {sink} has no reachable wire")
+                raise RouteError(f"{cell.name}: routing infeasible: net {net} terminal {sink} has no reachable wire")
 
 
     # chosen pads are drawn, on their net, one via pitch apart on a track

@@ -1,0 +1,99 @@
+==========================
+assuredgates: hardening
+==========================
+
+1. Rules
+========
+
+Four layout rules harden the cells. Each is a hard constraint of the
+placement model in ``asg place``, and each number is given once, in
+hard.yaml. Table 1 lists them with the reason for each value. The kit's
+rules are named as the SG13G2 layout rules give them.
+
+.. list-table:: Table 1. Hardening rules of hard.yaml
+   :header-rows: 1
+   :widths: 20 8 72
+
+   * - Rule
+     - Value
+     - Reason
+   * - tap_distance_um
+     - 1.40 um
+     - Largest distance from any point of a drain diffusion to the tap
+       diffusion of its own well. LU.a and LU.b allow 20 um. The kit's own
+       cells reach 1.07 to 1.73 um (the architecture, Section 3). 1.40 um
+       lies inside that range and still leaves a kit-sized NMOS unfolded.
+   * - storage_spacing_um
+     - 1.50 um
+     - Least straight-line distance, across rows too, between the drain
+       diffusions of two storage nodes that hard.yaml pairs in a flop. The
+       kit's sg13g2_dfrbpq_1 joins master and slave through one pass gate,
+       0.13 um apart, so one strike can reach both. No flop is drawn yet,
+       so no pair is named.
+   * - np_spacing_um
+     - 1.00 um
+     - Least distance between NMOS and PMOS device diffusion. NW.c plus
+       NW.d give 0.62 um, and the kit's cells use about 0.5 to 1.0 um. The
+       upper end of the kit's range is taken, since a wider spacing lengthens
+       the path of the parasitic thyristor between the wells.
+   * - straight_gates
+     - true
+     - Every gate is one rectangle of GatPoly across its diffusion, with no
+       jog within Gat.c of it. The kit's gates bend outside the diffusion;
+       a straight gate keeps its width exact and its end caps fixed.
+
+2. Limits that follow in the row
+================================
+
+The tap rule and the kit's implant rules bound the widest device that fits
+unfolded. The tap Activ reaches 0.15 um into the cell. A straight gate needs
+Gat.c plus Gat.d, 0.25 um, from its diffusion to the tap, and pSD.i and
+pSD.j keep a gate 0.30 um inside or outside the kit's pSD edges at 1.76 um
+and 3.60 um. Table 2 gives the resulting bounds, as ``row_limits`` in the
+placement model computes them from the kit's rule values.
+
+.. list-table:: Table 2. Device bounds in the 3.78 um row
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bound
+     - Value
+     - Set by
+   * - NMOS lower edge
+     - 0.40 um
+     - tap Activ, Gat.c and Gat.d
+   * - NMOS upper edge
+     - 1.46 um
+     - pSD.j (the tap rule allows 1.55 um)
+   * - PMOS upper edge
+     - 3.30 um
+     - pSD.i (Gat.c and Gat.d allow 3.38 um)
+   * - PMOS lower edge
+     - 2.23 um
+     - tap_distance_um
+   * - widest unfolded NMOS
+     - 1.06 um
+     - the two NMOS bounds
+   * - widest unfolded PMOS
+     - 1.07 um
+     - the two PMOS bounds
+
+The architecture, Section 3, gives 1.15 um as the widest unfolded device and
+lets the kit's 1.12 um PMOS fit. It leaves out pSD.i, which ends the PMOS
+gate at 3.30 um. The cells therefore draw their PMOS at 1.07 um, 4.5 % under
+the kit's, rather than fold them into two fingers.
+
+3. Placement objective
+======================
+
+The objective is the cell's width in sites first, then the gap between the
+PMOS and NMOS rows, then the summed spans of the nets, and last the NMOS
+inner edge, which keeps the NMOS drains as near their tap as the rules
+allow. In hnor4_1 (build/place/hnor4_1.json from ``asg place hnor4_1``) the
+row gap settles at np_spacing_um, with the NMOS row from 0.49 to 1.23 um and
+the PMOS row from 2.23 to 3.30 um, so the PMOS row sits at its tap limit. By
+the bounds of Table 2, the NMOS row could go 0.09 um lower without the tap
+constraint, which would put the PMOS drains 1.49 um from their tap. No
+placement without the constraint has been run (review finding R10). The hardening
+checker that measures this on the GDS is not written yet and is on
+signoff/pending.
