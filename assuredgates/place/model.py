@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------------
 
 import math
-import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from .. import template as frame
+from ..solve import solve
 from ..netlist import SUPPLY_NETS
 
 
@@ -19,7 +19,6 @@ class PlaceError(Exception):
 # ---- solver limits -------------------------------------------------------
 # Limits are conflict counts, never seconds, so a run is repeatable.
 
-SEED            = 1
 CONFLICT_LIMIT  = 2_000_000
 GRID            = 5            # nm, the kit's drawing grid
 
@@ -310,21 +309,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
             model.AddHint(assign[f.name, k], 1)
 
     # ---- solve -----------------------------------------------------------
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_number_of_conflicts = conflict_limit
-    started = time.process_time()
-    status = solver.Solve(model)
-    elapsed = time.process_time() - started
-    proto = model.Proto()
-    stats = {
-        "variables":   len(proto.variables),
-        "constraints": len(proto.constraints),
-        "conflicts":   solver.NumConflicts(),
-        "cpu_s":       round(elapsed, 2),
-        "status":      solver.StatusName(status),
-    }
+    solver, status, stats = solve(model, conflict_limit)
     if status == cp_model.INFEASIBLE:
         raise PlaceError(f"{cell.name}: placement infeasible under hard.yaml "
                          f"(np_spacing {rules.np_spacing} nm, tap_distance {rules.tap_distance} nm)")

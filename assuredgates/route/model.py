@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------------
 
 import math
-import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from .. import template as frame
+from ..solve import solve
 from ..netlist import SUPPLY_NETS
 
 
@@ -18,7 +18,6 @@ class RouteError(Exception):
 
 # ---- solver limits -------------------------------------------------------
 
-SEED           = 1
 CONFLICT_LIMIT = 400_000
 PIN_ACCESS     = 1               # Via1 access points on Metal2 tracks per pin
 
@@ -431,24 +430,9 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
               for v in variants for net in v.nets if v.cost]
     model.Minimize(sum(costs))
 
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_number_of_conflicts = conflict_limit
-    started = time.process_time()
-    status = solver.Solve(model)
-    elapsed = time.process_time() - started
-    proto = model.Proto()
-    booleans = sum(1 for v in proto.variables if list(v.domain) == [0, 1])
-    stats = {
-        "booleans":    booleans,
-        "constraints": len(proto.constraints),
-        "conflicts":   solver.NumConflicts(),
-        "cpu_s":       round(elapsed, 2),
-        "status":      solver.StatusName(status),
-        "rows":        len(grid.rows),
-        "columns":     len(grid.columns),
-    }
+    solver, status, stats = solve(model, conflict_limit)
+    stats["rows"] = len(grid.rows)
+    stats["columns"] = len(grid.columns)
     if status == cp_model.INFEASIBLE:
         raise RouteError(f"{cell.name}: routing infeasible on the {row_pitch} nm grid "
                          f"({len(grid.columns)} columns, {len(grid.rows)} rows)")
