@@ -23,6 +23,9 @@ def command_place(args):
     from .place.model import PlaceError, place
     from .route.model import RouteError, route
 
+    if args.tries < 1:
+        print("asg place: --tries must be at least 1", file=sys.stderr)
+        return 2
     root = Path(args.root)
     schematic = root / "cells" / f"{args.cell}.spice"
     gds = root / "build" / "gds" / f"{args.cell}.gds"
@@ -36,9 +39,9 @@ def command_place(args):
 
         # placement, then routing; a placement that won't route is excluded
         excluded, attempts, minimum, narrowest = [], [], 1, None
-        for attempt in range(PLACEMENT_TRIES):
+        for attempt in range(args.tries):
             # After half the tries, widen by a site.
-            if attempt == PLACEMENT_TRIES // 2:
+            if attempt == args.tries // 2 and attempt:
                 minimum = narrowest + 1
             placement = place(cell, tech, hard, excluded=excluded, min_sites=minimum)
             narrowest = narrowest or placement.sites
@@ -52,7 +55,7 @@ def command_place(args):
                 attempts.append(str(error))
                 excluded.append(placement.stats.pop("signature"))
         else:
-            raise RouteError(f"no routable placement in {PLACEMENT_TRIES} tries; last: {attempts[-1]}")
+            raise RouteError(f"no routable placement in {args.tries} tries; last: {attempts[-1]}")
         placement.stats.pop("signature", None)
 
         # drawing
@@ -135,6 +138,8 @@ def parser():
     place = commands.add_parser("place", help="place, route and draw one cell")
     place.add_argument("cell")
     place.add_argument("--rules", default="hard.yaml")
+    place.add_argument("--tries", type=int, default=PLACEMENT_TRIES,
+                       help="placements tried before the cell fails")
     place.add_argument("--row-pitch", type=int, default=template.M1_ROW_PITCH,
                        help="Metal1 row pitch in nm")
     place.set_defaults(run=command_place)

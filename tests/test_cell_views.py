@@ -93,6 +93,6 @@ def test_hai22_routes(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "hai22_1.spice").write_text((ROOT / "cells" / "hai22_1.spice").read_text())
     result = subprocess.run([sys.executable, "-m", "assuredgates.cli", "--root", str(tmp_path),
-                             "place", "hai22_1", "--rules", str(ROOT / "hard.yaml")],
+                             "place", "hai22_1", "--rules", str(ROOT / "hard.yaml"), "--tries", "1"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
