@@ -29,4 +29,4 @@ Where the plan names a package that is not served under that name, the nearest o
 |---|---|
 | OR-Tools | `ortools` from PyPI |
 | Netgen | Debian's `netgen-lvs`, whose command `netgen-lvs` .ci/setup links as `netgen` |
-| Magic | none: Debian 13 serves no `magic`, so it must come with the machine |
+| Magic | the machine's `magic`; .ci/setup installs Debian's `magic` only where it is missing |
