@@ -8,8 +8,7 @@
 #
 # make -j N cells places the cells side by side; each solve has one worker.
 
-# hai22_1 is left out until its routing closes (signoff/pending).
-CELLS = hnor4_1
+CELLS = hai22_1 hnor4_1
 RULES = hard.yaml
 
 # asg lies where pip put its scripts, which a pyenv shim may not cover yet.

@@ -16,17 +16,17 @@ MACRO hnor4_1
     PORT
       LAYER Metal1 ;
         RECT 0.18 0.55 0.34 1.39 ;
-        RECT 1.2 0.55 1.52 1.36 ;
-        RECT 2.22 0.55 2.48 1.39 ;
-        RECT 0.75 1.36 1.52 1.39 ;
+        RECT 1.2 0.55 1.52 1.365 ;
+        RECT 2.22 0.55 2.48 0.92 ;
+        RECT 2.22 0.92 2.38 1.39 ;
+        RECT 0.815 1.365 1.585 1.39 ;
         RECT 0.18 1.39 2.48 1.55 ;
-        RECT 0.75 1.55 1.17 1.58 ;
+        RECT 0.815 1.55 1.105 1.575 ;
+        RECT 1.295 1.55 1.585 1.575 ;
         RECT 2.32 1.55 2.48 2.295 ;
-        RECT 2.22 2.295 2.48 2.65 ;
-        RECT 1.71 2.65 2.48 2.81 ;
-        RECT 1.965 2.81 2.48 3.02 ;
-        RECT 2.22 3.02 2.48 3.23 ;
-        RECT 2.22 3.23 2.38 3.235 ;
+        RECT 2.22 2.295 2.48 2.445 ;
+        RECT 2.22 2.445 2.45 2.455 ;
+        RECT 2.22 2.455 2.38 3.235 ;
     END
   END Y
   PIN A
@@ -34,9 +34,10 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.76 0.595 1.78 ;
-        RECT 0.27 1.78 0.69 2 ;
-        RECT 0.435 2 0.595 2.02 ;
+        RECT 0.375 1.745 0.585 1.81 ;
+        RECT 0.18 1.81 0.645 1.97 ;
+        RECT 0.18 1.97 0.595 2.39 ;
+        RECT 0.375 2.39 0.585 2.455 ;
     END
   END A
   PIN B
@@ -44,10 +45,10 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.945 1.76 1.105 1.81 ;
-        RECT 0.88 1.81 1.105 2.1 ;
-        RECT 0.85 2.1 1.105 2.39 ;
-        RECT 0.85 2.39 1.07 2.52 ;
+        RECT 0.945 1.76 1.105 3.045 ;
+        RECT 0.88 2.02 0.945 2.455 ;
+        RECT 0.855 2.165 0.88 2.455 ;
+        RECT 0.815 2.835 0.945 3.045 ;
     END
   END B
   PIN C
@@ -55,9 +56,13 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 1.76 1.615 2.39 ;
-        RECT 1.36 1.81 1.455 2.31 ;
-        RECT 1.33 1.89 1.36 2.31 ;
+        RECT 1.455 1.76 1.615 2.81 ;
+        RECT 1.36 1.81 1.455 2.39 ;
+        RECT 1.295 1.995 1.36 2.205 ;
+        RECT 1.615 2.65 1.71 2.81 ;
+        RECT 1.71 2.65 1.815 3.02 ;
+        RECT 1.815 2.65 1.87 3.085 ;
+        RECT 1.87 2.795 2.025 3.085 ;
     END
   END C
   PIN D
@@ -65,10 +70,8 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.965 1.76 2.125 1.81 ;
-        RECT 1.84 1.81 2.125 1.89 ;
-        RECT 1.81 1.89 2.125 2.02 ;
-        RECT 1.81 2.02 2.03 2.31 ;
+        RECT 1.815 1.745 2.025 2.455 ;
+        RECT 2.025 1.76 2.125 2.02 ;
     END
   END D
   PIN VDD
@@ -77,7 +80,7 @@ MACRO hnor4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 2.295 0.34 3.56 ;
+        RECT 0.18 2.635 0.34 3.56 ;
         RECT 0 3.56 2.88 4 ;
     END
   END VDD
@@ -92,17 +95,6 @@ MACRO hnor4_1
         RECT 1.71 0.22 1.87 1.16 ;
     END
   END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 1.2 2.65 1.52 2.86 ;
-      RECT 0.69 2.86 1.52 3.23 ;
-    LAYER Metal2 ;
-      RECT 2.3 0.53 2.5 3.25 ;
-      RECT 0.86 1.37 1.06 2.09 ;
-      RECT 1.34 1.37 1.54 2.09 ;
-      RECT 1.34 2.63 1.54 3.35 ;
-      RECT 0.86 2.84 1.06 3.56 ;
-  END
 END hnor4_1
 
 END LIBRARY

@@ -2,7 +2,6 @@
 # test_generator.py   asg place on good, broken and unroutable inputs
 # ------------------------------------------------------------------------
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path

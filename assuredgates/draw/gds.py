@@ -65,23 +65,18 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
     # devices
     for shape in devices.activ:
         top.shapes(layers["Activ"]).insert(box(shape))
+    poly = {}
     for gate in devices.gates:
-        top.shapes(layers["GatPoly"]).insert(box(gate.box))
+        poly.setdefault(gate.net, db.Region()).insert(box(gate.box))
 
-    # supply straps, fixed by the placement
+    # rails; every strap comes with the routing
     metal1 = {}
-    for strap in devices.straps:
-        if strap.net in SUPPLY_NETS:
-            metal1.setdefault(strap.net, db.Region()).insert(box(strap.box))
-            for contact in strap.contacts:
-                top.shapes(layers["Cont"]).insert(box(contact))
     metal1.setdefault("VSS", db.Region()).insert(box((0, -frame.RAIL_HALF, width, frame.RAIL_HALF)))
     metal1.setdefault("VDD", db.Region()).insert(
         box((0, frame.HEIGHT - frame.RAIL_HALF, width, frame.HEIGHT + frame.RAIL_HALF)))
 
     # routed shapes
     cuts = {"Cont": db.Region(), "Via1": db.Region()}
-    poly = db.Region()
     metal2 = {}
     for net, shapes in sorted(routing.shapes.items()):
         for layer, shape in shapes:
@@ -90,18 +85,23 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
             elif layer == "Metal2":
                 metal2.setdefault(net, db.Region()).insert(box(shape))
             elif layer == "GatPoly":
-                poly.insert(box(shape))
+                poly.setdefault(net, db.Region()).insert(box(shape))
             elif layer in cuts:
                 cuts[layer].insert(box(shape))
             else:
                 raise DrawError(f"{cell_data.name}: routed shape on unknown layer {layer}")
 
-    # Close gaps narrower than the spacing inside each net, which M1.b
-    # reads as a notch.
+    # Close gaps narrower than the spacing inside each net, which M1.b,
+    # M2.b and Gat.b read as a notch, as between two contacts on one gate.
     half_m1 = tech.m1_space // 2
     half_m2 = tech.m2_space // 2
+    half_poly = tech.poly_space // 2
+    for net in poly:
+        poly[net] = poly[net].merged().sized(half_poly).sized(-half_poly)
     for net in metal1:
         metal1[net] = metal1[net].merged().sized(half_m1).sized(-half_m1)
+    for net in sorted(metal1):
+        metal1[net] = widen_necks(cell_data.name, net, metal1, tech, width)
     for net in metal2:
         metal2[net] = metal2[net].merged().sized(half_m2).sized(-half_m2)
     all_metal2 = db.Region()
@@ -114,6 +114,7 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
     # minimum area
     for net in sorted(metal1):
         metal1[net] = grow_to_area(cell_data.name, net, metal1, tech)
+        metal1[net] = widen_necks(cell_data.name, net, metal1, tech, width)
     for net, region in sorted(metal2.items()):
         for polygon in region.each():
             if polygon.area() < tech.m2_area:
@@ -131,7 +132,8 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
         top.shapes(layers["Metal1"]).insert(metal1[net])
     for net in sorted(metal2):
         top.shapes(layers["Metal2"]).insert(metal2[net])
-    top.shapes(layers["GatPoly"]).insert(poly.merged())
+    for net in sorted(poly):
+        top.shapes(layers["GatPoly"]).insert(poly[net])
     top.shapes(layers["Cont"]).insert(cuts["Cont"].merged())
     top.shapes(layers["Via1"]).insert(cuts["Via1"].merged())
 
@@ -238,3 +240,49 @@ def grow_to_area(cell_name, net, metal1, tech):
         result.insert(polygon)
         result.insert(grown)
     return result.merged()
+
+
+def widen_necks(cell_name, net, metal1, tech, width):
+    """Fill the necks under M1.a where two pieces of a net meet at offset
+    corners: square out each neck on one side, where the spacing to every
+    other net and the cell's sides allow."""
+    region = metal1[net]
+    others = db.Region()
+    for name, other in metal1.items():
+        if name != net:
+            others += other
+    keep_out = others.sized(tech.m1_space - 1)
+    margin = tech.m1_space // 2
+    side = tech.m1_width
+    for _ in range(6):
+        necks = region.width_check(side)
+        if necks.is_empty():
+            return region
+        for pair in necks.each():
+            neck = pair.bbox()
+            # widen in the thin direction first, then square out a corner
+            spans = []
+            if neck.width() < side:
+                spans += [(neck.left, neck.bottom, neck.left + side, neck.top),
+                          (neck.right - side, neck.bottom, neck.right, neck.top)]
+            if neck.height() < side:
+                spans += [(neck.left, neck.bottom, neck.right, neck.bottom + side),
+                          (neck.left, neck.top - side, neck.right, neck.top)]
+            for x0, y0 in ((neck.left, neck.bottom), (neck.right - side, neck.bottom),
+                           (neck.left, neck.top - side), (neck.right - side, neck.top - side)):
+                spans.append((x0, y0, x0 + side, y0 + side))
+            for x0, y0, x1, y1 in spans:
+                # on the kit's 5 nm drawing grid
+                fill = db.Box(x0 // 5 * 5, y0 // 5 * 5, -(-x1 // 5) * 5, -(-y1 // 5) * 5)
+                if fill.left < margin or fill.right > width - margin:
+                    continue
+                if not (db.Region(fill) & keep_out).is_empty():
+                    continue
+                trial = (region + db.Region(fill)).merged()
+                if trial.width_check(side).count() < necks.count():
+                    region = trial
+                    break
+    if not region.width_check(side).is_empty():
+        raise DrawError(f"{cell_name}: net {net} Metal1 narrower than M1.a at "
+                        f"{region.width_check(side).bbox()}")
+    return region

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .. import template as frame
-from ..solve import solve
 from ..netlist import SUPPLY_NETS
+from ..solve import solve
 
 
 class RouteError(Exception):
@@ -19,17 +19,7 @@ class RouteError(Exception):
 # ---- solver limits -------------------------------------------------------
 
 CONFLICT_LIMIT = 400_000
-PIN_ACCESS     = 1               # Via1 access points on Metal2 tracks per pin
-
-# ---- arc costs -----------------------------------------------------------
-# Metal2 and vias cost most, so Metal2 is used only where Metal1 can't close.
-
-COST_M1_PER_UM = 10
-COST_M2_PER_UM = 60
-COST_VIA       = 80
-COST_CONTACT   = 4
-COST_MISSING_CONTACT = 40
-
+PIN_ACCESS     = 2               # Via1 access points on Metal2 tracks per pin
 
 # ---- elements ------------------------------------------------------------
 
@@ -38,7 +28,7 @@ class Element:
     name:     str
     shapes:   list                # (layer, box)
     nets:     set                 # nets that may use it
-    cost:     int = 0
+    cost:     int = 0             # contacts a strap run leaves out
     requires: str = ""            # element that must be used with it
     keepout:  list = field(default_factory=list)    # (layer, box) kept clear, not drawn
 
@@ -73,10 +63,6 @@ def contact_runs(contacts, shortest=1):
     return runs
 
 
-def round_up(value, step):
-    return -(-value // step) * step
-
-
 def box_around(x, y, half_x, half_y):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
 
@@ -93,7 +79,7 @@ def touches(a, b):
 
 # ---- grid ----------------------------------------------------------------
 
-def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
+def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
     signal = sorted({g.net for g in devices.gates} | {s.net for s in devices.straps}
                     | set(cell.ports)) 
     signal = [n for n in signal if n not in SUPPLY_NETS]
@@ -114,12 +100,6 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
     grid = Grid(columns, rows)
 
     # fixed shapes
-    for strap in devices.straps:
-        if strap.net not in SUPPLY_NETS:
-            continue
-        grid.fixed.append((strap.net, "Metal1", strap.box))
-        for contact in strap.contacts:
-            grid.fixed.append((strap.net, "Cont", contact))
     for gate in devices.gates:
         grid.fixed.append((gate.net, "GatPoly", gate.box))
     grid.fixed.append(("VSS", "Metal1", (0, -frame.RAIL_HALF, width, frame.RAIL_HALF)))
@@ -138,13 +118,13 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
         for i in range(len(columns) - 1):
             x0, x1 = columns[i], columns[i + 1]
             element = Element(f"h_{i}_{j}", [("Metal1", (x0 - half, y - half, x1 + half, y + half))],
-                              set(nets), COST_M1_PER_UM * (x1 - x0) // 1000 + 1)
+                              set(nets))
             grid.arcs.append(Arc(element, (m1(i, j), m1(i + 1, j))))
     for i, x in enumerate(columns):
         for j in range(len(rows) - 1):
             y0, y1 = rows[j], rows[j + 1]
             element = Element(f"v_{i}_{j}", [("Metal1", (x - half, y0 - half, x + half, y1 + half))],
-                              set(nets), COST_M1_PER_UM * (y1 - y0) // 1000 + 1)
+                              set(nets))
             grid.arcs.append(Arc(element, (m1(i, j), m1(i, j + 1))))
 
     # Metal2 nodes, wires and vias on the tracks
@@ -152,36 +132,32 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
     via_half = tech.via // 2
     m1_pad = (via_half + tech.m1_via_enc, via_half + tech.m1_via_endcap)
     m2_pad = (via_half + tech.m2_via_enc, via_half + tech.m2_via_endcap)
-    # An access pad as narrow as the via's enclosure and as long as M1.d
-    # then asks, in either direction.
-    pad_narrow = round_up(via_half + tech.m1_via_enc, 10)
-    pad_long = round_up(-(-tech.m1_area // (2 * pad_narrow)), 20) // 2
-    pin_pad = (pad_narrow, max(pad_long, via_half + tech.m1_via_endcap))
     for i, x in enumerate(columns):
         if x not in tracks:
             continue
         for j, y in enumerate(rows):
             name = f"m2_{i}_{j}"
-            grid.vertices[name] = Element(name, [("Metal2", box_around(x, y, half2, half2))], set(nets))
-            # Via1 and access pads in both orientations of the Metal1 endcap
-            for turn, pad in (("v", m1_pad), ("h", m1_pad[::-1])):
-                via = Element(f"via{turn}_{i}_{j}", [
-                    ("Via1",   box_around(x, y, via_half, via_half)),
-                    ("Metal1", box_around(x, y, *pad)),
-                    ("Metal2", box_around(x, y, *m2_pad)),
-                ], set(nets), COST_VIA)
-                grid.arcs.append(Arc(via, (m1(i, j), name)))
-            # Draw each access pad square and as large as M1.d asks, so a pin
-            # meets the area rule by its pad. Keep the access via's Metal2
-            # clear of other nets' Metal2, or the block router finds it blocked.
+            if metal2:
+                grid.vertices[name] = Element(name, [("Metal2", box_around(x, y, half2, half2))], set(nets))
+                # Via1 in both turns of the Metal1 endcap
+                for turn, pad in (("v", m1_pad), ("h", m1_pad[::-1])):
+                    via = Element(f"via{turn}_{i}_{j}", [
+                        ("Via1",   box_around(x, y, via_half, via_half)),
+                        ("Metal1", box_around(x, y, *pad)),
+                        ("Metal2", box_around(x, y, *m2_pad)),
+                    ], set(nets))
+                    grid.arcs.append(Arc(via, (m1(i, j), name)))
+            # An access pad is the via's Metal1 enclosure, in either turn.
+            # Keep the access via's Metal2 clear of other nets' Metal2, or the
+            # block router finds the point blocked.
             grid.pads[m1(i, j)] = [
                 Element(f"pad{turn}_{i}_{j}", [("Metal1", box_around(x, y, *half_sides))],
                         set(nets), keepout=[("Metal2", box_around(x, y, *m2_pad))])
-                for turn, half_sides in (("v", pin_pad), ("h", pin_pad[::-1]))]
-        for j in range(len(rows) - 1):
+                for turn, half_sides in (("v", m1_pad), ("h", m1_pad[::-1]))]
+        for j in range(len(rows) - 1 if metal2 else 0):
             y0, y1 = rows[j], rows[j + 1]
             element = Element(f"w2_{i}_{j}", [("Metal2", (x - half2, y0 - half2, x + half2, y1 + half2))],
-                              set(nets), COST_M2_PER_UM * (y1 - y0) // 1000 + 1)
+                              set(nets))
             grid.arcs.append(Arc(element, (f"m2_{i}_{j}", f"m2_{i}_{j + 1}")))
 
     # gate contacts in the channel
@@ -207,32 +183,42 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH):
                     ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
                     ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
                     ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
-                ], {gate.net}, COST_CONTACT)
+                ], {gate.net})
                 grid.arcs.append(Arc(element, (vertex, m1(i, j))))
 
-    # diffusion straps as terminals, each a choice of contact runs
+    # diffusion straps, each a choice of contact runs: a short run frees a
+    # routing row, and the drawing checks M1.d on the merged net
     for index, strap in enumerate(devices.straps):
-        if strap.net in SUPPLY_NETS:
-            continue
         vertex = f"strap_{index}"
-        grid.vertices[vertex] = None
-        grid.terminals.setdefault(strap.net, []).append(vertex)
+        supply = strap.net in SUPPLY_NETS
+        if not supply:
+            grid.vertices[vertex] = None
+            grid.terminals.setdefault(strap.net, []).append(vertex)
         variants = []
-        # A short run frees a routing row; the drawing checks M1.d on the
-        # merged net.
         for number, contacts in enumerate(contact_runs(strap.contacts)):
-            box = (strap.box[0], contacts[0][1] - tech.m1_cont_endcap,
-                   strap.box[2], contacts[-1][3] + tech.m1_cont_endcap)
+            bottom = contacts[0][1] - tech.m1_cont_endcap
+            top = contacts[-1][3] + tech.m1_cont_endcap
+            # A supply strap keeps the contact next to its rail and reaches it.
+            if supply and strap.kind == "n":
+                if contacts[0] != strap.contacts[0]:
+                    continue
+                bottom = 0
+            if supply and strap.kind == "p":
+                if contacts[-1] != strap.contacts[-1]:
+                    continue
+                top = frame.HEIGHT
+            box = (strap.box[0], bottom, strap.box[2], top)
             shapes = [("Metal1", box)] + [("Cont", c) for c in contacts]
-            missing = len(strap.contacts) - len(contacts)
             variant = Element(f"sv_{index}_{number}", shapes, {strap.net},
-                              COST_MISSING_CONTACT * missing)
+                              len(strap.contacts) - len(contacts))
             variants.append(variant)
+            if supply:
+                continue
             for name, element in list(grid.vertices.items()):
                 if element is None or not name.startswith("m1_"):
                     continue
                 if touches(element.shapes[0][1], box):
-                    link = Element(f"at_{index}_{number}_{name}", [], {strap.net}, 0)
+                    link = Element(f"at_{index}_{number}_{name}", [], {strap.net})
                     link.requires = variant.name
                     grid.arcs.append(Arc(link, (vertex, name)))
         grid.straps[vertex] = variants
@@ -305,7 +291,24 @@ class Routing:
 
 def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACCESS,
           row_pitch=frame.M1_ROW_PITCH):
-    grid = build_grid(cell, devices, tech, row_pitch)
+    """Route on Metal1 alone, and with Metal2 only where that is proved
+    infeasible (the architecture, Section 4.2)."""
+    try:
+        routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, False)
+        routing.stats["metal2"] = False
+        return routing
+    except RouteError as error:
+        if "infeasible" not in str(error):
+            raise
+        first = str(error)
+    routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, True)
+    routing.stats["metal2"] = True
+    routing.stats["metal1_alone"] = first
+    return routing
+
+
+def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, metal2):
+    grid = build_grid(cell, devices, tech, row_pitch, metal2)
     nets = sorted(grid.terminals)
     model = cp_model.CpModel()
 
@@ -320,9 +323,6 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
     for name, entries in by_element.items():
         if len(entries) > 1:
             model.AddAtMostOne(var for _, var in entries)
-
-    def used(net, element):
-        return use.get((net, element.name))
 
     # arcs need both ends
     vertex_element = {name: e for name, e in grid.vertices.items() if e is not None}
@@ -354,7 +354,6 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
     add_conflicts(model, grid, tech, use)
 
     # ---- connectivity: one Boolean flow per sink --------------------------
-    flow_count = 0
     pads = {}
     for net in nets:
         terminals = grid.terminals[net]
@@ -386,7 +385,6 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
                 a, b = arc.ends
                 forward = model.NewBoolVar("")
                 backward = model.NewBoolVar("")
-                flow_count += 2
                 model.Add(forward + backward <= arc_var)
                 inflow.setdefault(b, []).append(forward)
                 inflow.setdefault(a, []).append(backward)
@@ -423,31 +421,104 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
                 if (net, pad.name) in use and not any(key[0] == net and key[2] == pad.name for key in pads):
                     model.Add(use[net, pad.name] == 0)
 
-    # ---- objective ---------------------------------------------------------
-    costs = [arc.element.cost * use[net, arc.element.name]
-             for arc in grid.arcs for net in arc.element.nets if arc.element.cost]
-    costs += [v.cost * use[net, v.name] for variants in grid.straps.values()
-              for v in variants for net in v.nets if v.cost]
-    model.Minimize(sum(costs))
-
+    # ---- feasibility -------------------------------------------------------
+    # The routing is decided without an objective: proving the shortest
+    # wiring took 200 to 480 s where a routing took 30 s. Dangling
+    # branches are pruned afterwards.
     solver, status, stats = solve(model, conflict_limit)
     stats["rows"] = len(grid.rows)
     stats["columns"] = len(grid.columns)
+    layers = "Metal1 and Metal2" if metal2 else "Metal1 alone"
     if status == cp_model.INFEASIBLE:
-        raise RouteError(f"{cell.name}: routing infeasible on the {row_pitch} nm grid "
+        raise RouteError(f"{cell.name}: routing infeasible in {layers} on the {row_pitch} nm grid "
                          f"({len(grid.columns)} columns, {len(grid.rows)} rows)")
     if status != cp_model.OPTIMAL:
-        raise RouteError(f"{cell.name}: routing not proved within {conflict_limit} conflicts "
-                         f"(status {solver.StatusName(status)})")
+        raise RouteError(f"{cell.name}: routing in {layers} not decided within {conflict_limit} "
+                         f"conflicts (status {solver.StatusName(status)})")
+
+    # ---- contacts ----------------------------------------------------------
+    # From that routing, keep the most contacts on every strap; this pass
+    # must be proved too.
+    values = [solver.Value(model.GetBoolVarFromProtoIndex(index))
+              for index in range(len(model.Proto().variables))]
+    missing = [variant.cost * use[net, variant.name] for variants in grid.straps.values()
+               for variant in variants for net in variant.nets if variant.cost]
+    model.Minimize(sum(missing))
+    for index, value in enumerate(values):
+        model.AddHint(model.GetBoolVarFromProtoIndex(index), value)
+    solver, status, contact_stats = solve(model, conflict_limit)
+    if status != cp_model.OPTIMAL:
+        raise RouteError(f"{cell.name}: contact pass in {layers} not proved within {conflict_limit} "
+                         f"conflicts (status {solver.StatusName(status)})")
+    stats["contacts"] = {key: contact_stats[key] for key in ("conflicts", "cpu_s", "status")}
+    stats["contacts"]["missing"] = int(solver.ObjectiveValue())
 
     # ---- result ------------------------------------------------------------
+    used = {(net, element.name) for element in elements(grid) for net in element.nets
+            if (net, element.name) in use and solver.Value(use[net, element.name])}
+    kept = prune_branches(grid, reachable(grid, used))
     shapes = {}
     for element in elements(grid):
         for net in element.nets:
-            var = use.get((net, element.name))
-            if var is not None and solver.Value(var):
+            if (net, element.name) in kept:
                 shapes.setdefault(net, []).extend(element.shapes)
     return Routing(cell.name, shapes, stats)
+
+
+def prune_branches(grid, kept):
+    """Take away, net by net, wire ends that lead to no terminal and no
+    access pad, until none is left."""
+    vertex_element = {name: e for name, e in grid.vertices.items() if e is not None}
+    kept = set(kept)
+    for net in sorted({key[0] for key in kept}):
+        anchors = set(grid.terminals.get(net, []))
+        anchors |= {v for v, pads in grid.pads.items() if any((net, p.name) in kept for p in pads)}
+        while True:
+            degree = {}
+            for arc in grid.arcs:
+                if (net, arc.element.name) in kept:
+                    for end in arc.ends:
+                        degree.setdefault(end, []).append(arc)
+            ends = [v for v, arcs in degree.items() if len(arcs) == 1 and v not in anchors]
+            if not ends:
+                break
+            for vertex in ends:
+                kept.discard((net, degree[vertex][0].element.name))
+                element = vertex_element.get(vertex)
+                if element is not None:
+                    kept.discard((net, element.name))
+    return kept
+
+
+def reachable(grid, used):
+    """The used elements joined to a terminal of their net; a piece that
+    joins none carries no signal and is left out."""
+    kept = {key for key in used if key[1].startswith("sv_")}
+    vertex_element = {name: e for name, e in grid.vertices.items() if e is not None}
+    for net in sorted({key[0] for key in used}):
+        adjacent = {}
+        for arc in grid.arcs:
+            if (net, arc.element.name) in used:
+                a, b = arc.ends
+                adjacent.setdefault(a, []).append((b, arc.element.name))
+                adjacent.setdefault(b, []).append((a, arc.element.name))
+        seen = set(grid.terminals.get(net, []))
+        stack = list(seen)
+        while stack:
+            vertex = stack.pop()
+            for other, arc_name in adjacent.get(vertex, []):
+                kept.add((net, arc_name))
+                if other not in seen:
+                    seen.add(other)
+                    stack.append(other)
+        for vertex in seen:
+            element = vertex_element.get(vertex)
+            if element is not None and (net, element.name) in used:
+                kept.add((net, element.name))
+            for pad in grid.pads.get(vertex, []):
+                if (net, pad.name) in used:
+                    kept.add((net, pad.name))
+    return kept
 
 
 def add_conflicts(model, grid, tech, use):
