@@ -125,10 +125,9 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        Metal2 track, and the flop's routing model is large.
      - Metal1 on a 0.21 um grid with poly jumpers, Metal2 vertical at
        0.48 um, two Via1 access points per pin, model sizes reported.
-     - ``asg place``, model sizes in doc/cells.rst; pin access measured by
-       tests/test_access.py and tests/test_cell_views.py. hnor4_1 offers one
-       access point a pin, not two, and hai22_1 does not route yet; both
-       are on signoff/pending.
+     - ``asg place`` on hai22_1 and hnor4_1, model sizes in doc/cells.rst;
+       two access points on every pin, counted by
+       tests/test_cell_views.py. The flops' model sizes are not yet run.
    * - R13
      - low
      - accum16 has no reset, so its Icarus run stays at X, and no clock
@@ -160,6 +159,6 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
 3. Runs in this issue
 =====================
 
-Only R12 is run in this issue. The other rows stay "not yet run" until the
+Only R12 has a run so far. The other rows stay "not yet run" until the
 issue named in their last column lands, and the cells, blocks and study
 parts that they need are on signoff/pending.

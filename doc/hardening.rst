@@ -89,9 +89,9 @@ the kit's, rather than fold them into two fingers.
 The objective is the cell's width in sites first, then the gap between the
 PMOS and NMOS rows, then the summed spans of the nets, and last the NMOS
 inner edge, which keeps the NMOS drains as near their tap as the rules
-allow. In hnor4_1 (build/place/hnor4_1.json from ``asg place hnor4_1``) the
-row gap settles at np_spacing_um, with the NMOS row from 0.49 to 1.23 um and
-the PMOS row from 2.23 to 3.30 um, so the PMOS row sits at its tap limit. By
+allow. In hai22_1 and hnor4_1 (build/place/CELL.json from ``make cells``)
+the row gap settles at np_spacing_um, with the NMOS row from 0.49 to 1.23 um
+and the PMOS row from 2.23 to 3.30 um, so the PMOS row sits at its tap limit. By
 the bounds of Table 2, the NMOS row could go 0.09 um lower without the tap
 constraint, which would put the PMOS drains 1.49 um from their tap. No
 placement without the constraint has been run (review finding R10). The hardening
