@@ -206,15 +206,20 @@ def fill_area(region, minimum, width, space, others_nets):
     return result.merged()
 
 
-def grow_to_area(cell_name, net, metal1, tech):
-    """Lengthen a piece under M1.d along its widest rectangle, up or down,
-    where the spacing to every other net allows."""
-    region = metal1[net]
+def keep_out_of_others(net, metal1, tech):
+    """Where a net's Metal1 may not grow: within M1.b of any other net."""
     others = db.Region()
     for name, other in metal1.items():
         if name != net:
             others += other
-    keep_out = others.sized(tech.m1_space - 1)
+    return others.sized(tech.m1_space - 1)
+
+
+def grow_to_area(cell_name, net, metal1, tech):
+    """Lengthen a piece under M1.d along its widest rectangle, up or down,
+    where the spacing to every other net allows."""
+    region = metal1[net]
+    keep_out = keep_out_of_others(net, metal1, tech)
     low = frame.RAIL_HALF + tech.m1_space
     high = frame.HEIGHT - frame.RAIL_HALF - tech.m1_space
     result = db.Region()
@@ -247,11 +252,7 @@ def widen_necks(cell_name, net, metal1, tech, width):
     corners: square out each neck on one side, where the spacing to every
     other net and the cell's sides allow."""
     region = metal1[net]
-    others = db.Region()
-    for name, other in metal1.items():
-        if name != net:
-            others += other
-    keep_out = others.sized(tech.m1_space - 1)
+    keep_out = keep_out_of_others(net, metal1, tech)
     margin = tech.m1_space // 2
     side = tech.m1_width
     for _ in range(6):
