@@ -2,7 +2,7 @@
 # Makefile   build the cells, run the tests, run signoff
 # ------------------------------------------------------------------------
 # make setup      tools and the package (.ci/setup)
-# make cells      place and draw every cell, then write its LEF
+# make cells      place and draw every cell, then write its LEF in build/lef
 # make test       the tests (python3 -m pytest -q tests)
 # make signoff    the cells, then signoff run signoff/assuredgates.toml
 #
@@ -23,6 +23,7 @@ setup:
 
 # Every cell is placed before any LEF is written. Both steps always run,
 # since the generator's sources, not only the schematic, decide the GDS.
+# The LEF goes to build/lef; signoff's rebuilt check compares it with lef/.
 cells: $(CELLS:%=lef-%)
 
 $(CELLS:%=place-%): place-%:

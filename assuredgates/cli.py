@@ -6,9 +6,10 @@ import argparse
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from . import kit, netlist, rules, template
+from . import kit, netlist, rules, template, versions
 from .layout import devices as device_geometry
 
 # Placements tried before a cell fails: a count, so runs repeat.
@@ -74,6 +75,7 @@ def command_place(args):
         "columns":    placement.columns,
         "nmos_bottom_um": placement.nmos_bottom / 1000,
         "pmos_top_um":    placement.pmos_top / 1000,
+        "versions":   versions.installed(),
     }
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
@@ -104,27 +106,93 @@ def command_lef(args):
 
 # ---- check ---------------------------------------------------------------
 
-def command_check(args):
-    corners = [c for c in args.corner.split(",") if c]
-    unknown = [c for c in corners if c not in ("typ", "slow")]
-    if unknown:
-        print(f"asg check: unknown corner {unknown[0]}", file=sys.stderr)
-        return 2
-    command = ["signoff", "run", "signoff/cell.toml", "-D", f"cell={args.cell}",
-               "--only", "drc,lvs,pex"]
+# signoff takes its corners from the locked limits, which cell.toml includes
+# and no option can narrow, so asg check runs that whole set or refuses.
+LIMITS = "signoff/assuredgates.limits.toml"
+CHECKS = "drc,lvs,pex,logic"
+
+
+class CheckError(Exception):
+    pass
+
+
+def locked_corners(root):
+    path = Path(root) / LIMITS
     try:
-        result = subprocess.run(command, cwd=args.root, capture_output=True, text=True)
-    except FileNotFoundError:
-        print("asg check: signoff is not on PATH", file=sys.stderr)
+        with path.open("rb") as file:
+            limits = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"can't read the corners of {path}: {error}")
+    corners = limits.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise CheckError(f"{path} has no [[corner]]")
+    names = [corner.get("name") if isinstance(corner, dict) else None for corner in corners]
+    if not all(isinstance(name, str) and name for name in names):
+        raise CheckError(f"{path} has a [[corner]] without a name")
+    return names
+
+
+def chosen_corners(text, locked):
+    if text is None:
+        return list(locked)
+    names = [name.strip() for name in text.split(",")]
+    every = ", ".join(locked)
+
+    # list syntax
+    if not all(names):
+        raise CheckError(f"--corner '{text}' has an empty name; give {every}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CheckError(f"--corner '{text}' names {repeated[0]} twice; give {every}")
+
+    # names against the lock
+    unknown = [name for name in names if name not in locked]
+    if unknown:
+        raise CheckError(f"unknown corner {unknown[0]}; the locked limits have {every}")
+    if set(names) != set(locked):
+        raise CheckError(f"signoff runs every corner of the locked limits ({every}); "
+                         f"asg check can't run {' and '.join(names)} alone")
+    return names
+
+
+def command_check(args):
+    try:
+        chosen_corners(args.corner, locked_corners(args.root))
+    except CheckError as error:
+        print(f"asg check: {error}", file=sys.stderr)
+        return 2
+
+    command = ["signoff", "run", "signoff/cell.toml", "-D", f"cell={args.cell}",
+               "--only", CHECKS]
+    try:
+        process = subprocess.Popen(command, cwd=args.root, stdout=subprocess.PIPE, text=True)
+    except OSError as error:
+        print(f"asg check: can't run signoff: {error}", file=sys.stderr)
         return 1
-    lines = [line for line in result.stdout.splitlines() if line.strip()]
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if not lines:
-        print("asg check: signoff printed nothing", file=sys.stderr)
+
+    # Hold blank lines back until text follows, so the verdict ends the output.
+    last, blanks = None, 0
+    with process.stdout:
+        for line in process.stdout:
+            if not line.strip():
+                blanks += 1
+                continue
+            sys.stdout.write("\n" * blanks + line)
+            sys.stdout.flush()
+            last, blanks = line.strip(), 0
+    status = process.wait()
+
+    # verdict and exit code
+    if last is None:
+        print(f"asg check: signoff printed nothing (exit {status})", file=sys.stderr)
         return 1
-    print(lines[-1])
-    return result.returncode
+    if status < 0:
+        print(f"asg check: signoff ended on signal {-status}", file=sys.stderr)
+        return 1
+    if not last.startswith("SIGNOFF "):
+        print(f"asg check: signoff's last line is no verdict: {last}", file=sys.stderr)
+        return status or 1
+    return status
 
 
 # ---- main ----------------------------------------------------------------
@@ -145,12 +213,13 @@ def parser():
 
     lef = commands.add_parser("lef", help="write the LEF of one cell from its GDS")
     lef.add_argument("cell")
-    lef.add_argument("--out", default="lef")
+    lef.add_argument("--out", default="build/lef")
     lef.set_defaults(run=command_lef)
 
-    check = commands.add_parser("check", help="run the kit's checks on one cell")
+    check = commands.add_parser("check", help=f"run signoff's {CHECKS} on one cell")
     check.add_argument("cell")
-    check.add_argument("--corner", default="typ,slow")
+    check.add_argument("--corner", default=None,
+                       help="every corner of the locked limits, in any order (the default)")
     check.set_defaults(run=command_check)
     return top
 

@@ -68,6 +68,7 @@ class Tech:
     m1_via_endcap:  int      # V1.c1
     psd_pgate:      int      # pSD.i
     psd_ngate:      int      # pSD.j
+    nwell_nactiv:   int      # NW.d
 
 
 def tech():
@@ -103,4 +104,5 @@ def tech():
         m1_via_endcap  = get("V1_c1"),
         psd_pgate      = get("pSD_i"),
         psd_ngate      = get("pSD_j"),
+        nwell_nactiv   = get("NW_d"),
     )

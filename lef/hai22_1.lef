@@ -7,7 +7,7 @@ MACRO hai22_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hai22_1 0 0 ;
-  SIZE 2.88 BY 3.78 ;
+  SIZE 3.36 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
@@ -15,11 +15,23 @@ MACRO hai22_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 0.485 1.065 0.985 ;
-        RECT 1.775 0.525 2.065 0.735 ;
-        RECT 1.065 0.55 1.52 0.92 ;
-        RECT 1.52 0.55 1.68 1.16 ;
-        RECT 1.68 0.55 1.775 0.735 ;
+        RECT 0.375 0.485 0.585 0.55 ;
+        RECT 0.18 0.55 0.85 0.97 ;
+        RECT 1.71 0.55 2.125 0.56 ;
+        RECT 2.32 0.55 2.48 0.56 ;
+        RECT 1.71 0.56 2.48 0.76 ;
+        RECT 1.71 0.76 2.96 1.13 ;
+        RECT 0.18 0.97 1.04 1.13 ;
+        RECT 0.18 1.13 0.34 1.16 ;
+        RECT 0.88 1.13 1.04 1.18 ;
+        RECT 1.71 1.13 2 1.18 ;
+        RECT 2.22 1.13 2.38 1.16 ;
+        RECT 2.8 1.13 2.96 2.86 ;
+        RECT 0.88 1.18 2 1.34 ;
+        RECT 1.84 2.86 2.96 2.975 ;
+        RECT 1.71 2.975 2.96 3.02 ;
+        RECT 1.71 3.02 2.48 3.23 ;
+        RECT 1.71 3.23 1.87 3.235 ;
     END
   END Y
   PIN A1
@@ -27,11 +39,11 @@ MACRO hai22_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 1.325 1.935 2.02 ;
-        RECT 1.935 1.325 2.025 1.995 ;
-        RECT 1.775 1.34 1.815 2.02 ;
-        RECT 2.025 1.365 2.065 1.575 ;
-        RECT 2.025 1.785 2.065 1.995 ;
+        RECT 0.335 1.365 0.625 1.39 ;
+        RECT 0.18 1.39 0.625 1.6 ;
+        RECT 0.18 1.6 0.645 1.76 ;
+        RECT 0.18 1.76 0.595 1.97 ;
+        RECT 0.375 1.97 0.585 2.035 ;
     END
   END A1
   PIN A2
@@ -39,10 +51,9 @@ MACRO hai22_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 1.365 2.545 1.575 ;
-        RECT 2.285 1.575 2.445 1.785 ;
-        RECT 2.255 1.785 2.545 1.995 ;
-        RECT 2.285 1.995 2.445 2.02 ;
+        RECT 0.855 1.535 1.065 2.245 ;
+        RECT 1.065 1.55 1.105 2.18 ;
+        RECT 1.105 1.6 1.155 1.76 ;
     END
   END A2
   PIN B1
@@ -50,13 +61,13 @@ MACRO hai22_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.755 1.34 0.915 2.02 ;
-        RECT 0.335 1.365 0.375 1.575 ;
-        RECT 0.375 1.365 0.585 2.035 ;
-        RECT 0.585 1.365 0.755 2.02 ;
-        RECT 0.915 1.39 0.965 1.97 ;
-        RECT 0.965 1.6 1.04 1.97 ;
-        RECT 0.335 1.785 0.375 1.995 ;
+        RECT 1.335 1.535 1.36 1.825 ;
+        RECT 1.36 1.535 1.455 1.97 ;
+        RECT 1.455 1.535 1.545 2.18 ;
+        RECT 1.545 1.55 1.615 2.18 ;
+        RECT 1.615 1.6 1.665 1.76 ;
+        RECT 1.815 1.955 2.025 2.245 ;
+        RECT 1.615 2.02 1.815 2.18 ;
     END
   END B1
   PIN B2
@@ -64,11 +75,11 @@ MACRO hai22_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.265 1.34 1.335 2.02 ;
-        RECT 1.335 1.34 1.425 2.035 ;
-        RECT 1.425 1.365 1.545 2.035 ;
-        RECT 1.545 1.365 1.585 1.575 ;
-        RECT 1.215 1.39 1.265 1.55 ;
+        RECT 2.255 1.365 2.48 1.995 ;
+        RECT 2.48 1.365 2.545 1.575 ;
+        RECT 2.22 1.39 2.255 1.76 ;
+        RECT 1.915 1.6 2.22 1.76 ;
+        RECT 2.48 1.785 2.545 1.995 ;
     END
   END B2
   PIN VDD
@@ -77,8 +88,8 @@ MACRO hai22_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.03 2.635 2.19 3.56 ;
-        RECT 0 3.56 2.88 4 ;
+        RECT 0.69 2.975 0.85 3.56 ;
+        RECT 0 3.56 3.36 4 ;
     END
   END VDD
   PIN VSS
@@ -87,39 +98,20 @@ MACRO hai22_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
-        RECT 0.5 0.22 0.66 1.16 ;
-        RECT 2.54 0.22 2.7 1.16 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 1.2 0.22 1.36 0.82 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.4 2.23 2.7 2.39 ;
-      RECT 0.4 2.39 0.66 2.415 ;
-      RECT 1.36 2.39 1.68 2.81 ;
-      RECT 2.54 2.39 2.7 3.235 ;
-      RECT 0.335 2.415 0.66 2.625 ;
-      RECT 0.375 2.625 0.66 3.085 ;
-      RECT 1.52 2.81 1.68 3.235 ;
-      RECT 0.5 3.085 0.66 3.235 ;
-      RECT 1.01 2.635 1.17 2.65 ;
-      RECT 0.88 2.65 1.17 3.005 ;
-      RECT 0.855 3.005 1.17 3.235 ;
-      RECT 0.855 3.235 1.065 3.295 ;
-    LAYER Via1 ;
-      RECT 0.865 0.745 1.055 0.935 ;
-      RECT 0.385 1.375 0.575 1.565 ;
-      RECT 1.825 1.375 2.015 1.565 ;
-      RECT 0.385 1.795 0.575 1.985 ;
-      RECT 1.825 1.795 2.015 1.985 ;
-      RECT 0.385 2.425 0.575 2.615 ;
-      RECT 0.385 2.845 0.575 3.035 ;
-      RECT 0.865 3.055 1.055 3.245 ;
-    LAYER Metal2 ;
-      RECT 0.86 0.695 1.06 3.295 ;
-      RECT 0.38 1.325 0.58 2.045 ;
-      RECT 1.82 1.325 2.02 2.045 ;
-      RECT 0.38 2.375 0.58 3.095 ;
+      RECT 2.22 2.23 2.38 2.44 ;
+      RECT 0.18 2.295 0.34 2.44 ;
+      RECT 0.18 2.44 2.38 2.6 ;
+      RECT 0.18 2.6 0.595 2.81 ;
+      RECT 1.2 2.6 1.615 2.81 ;
+      RECT 0.18 2.81 0.34 3.235 ;
+      RECT 1.2 2.81 1.52 3.23 ;
+      RECT 1.2 3.23 1.36 3.235 ;
   END
 END hai22_1
 

@@ -15,18 +15,17 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.255 0.525 2.545 0.55 ;
         RECT 0.18 0.55 0.34 1.39 ;
-        RECT 1.2 0.55 1.52 1.365 ;
-        RECT 2.22 0.55 2.48 0.92 ;
-        RECT 2.22 0.92 2.38 1.39 ;
-        RECT 0.815 1.365 1.585 1.39 ;
+        RECT 1.2 0.55 1.52 1.13 ;
+        RECT 2.22 0.55 2.545 0.735 ;
+        RECT 2.22 0.735 2.505 1.195 ;
+        RECT 1.2 1.13 1.36 1.39 ;
+        RECT 2.22 1.195 2.48 1.39 ;
         RECT 0.18 1.39 2.48 1.55 ;
-        RECT 0.815 1.55 1.105 1.575 ;
-        RECT 1.295 1.55 1.585 1.575 ;
         RECT 2.32 1.55 2.48 2.295 ;
-        RECT 2.22 2.295 2.48 2.445 ;
-        RECT 2.22 2.445 2.45 2.455 ;
-        RECT 2.22 2.455 2.38 3.235 ;
+        RECT 2.22 2.295 2.48 2.6 ;
+        RECT 2.22 2.6 2.38 3.235 ;
     END
   END Y
   PIN A
@@ -34,10 +33,10 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.745 0.585 1.81 ;
-        RECT 0.18 1.81 0.645 1.97 ;
-        RECT 0.18 1.97 0.595 2.39 ;
-        RECT 0.375 2.39 0.585 2.455 ;
+        RECT 0.375 1.745 0.585 2.455 ;
+        RECT 0.585 1.76 0.595 2.02 ;
+        RECT 0.18 1.81 0.375 2.39 ;
+        RECT 0.595 1.81 0.645 1.97 ;
     END
   END A
   PIN B
@@ -45,10 +44,9 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.945 1.76 1.105 3.045 ;
-        RECT 0.88 2.02 0.945 2.455 ;
-        RECT 0.855 2.165 0.88 2.455 ;
-        RECT 0.815 2.835 0.945 3.045 ;
+        RECT 0.855 1.745 1.065 2.455 ;
+        RECT 1.065 1.76 1.105 2.39 ;
+        RECT 1.105 1.81 1.155 1.97 ;
     END
   END B
   PIN C
@@ -56,13 +54,10 @@ MACRO hnor4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 1.76 1.615 2.81 ;
-        RECT 1.36 1.81 1.455 2.39 ;
-        RECT 1.295 1.995 1.36 2.205 ;
-        RECT 1.615 2.65 1.71 2.81 ;
-        RECT 1.71 2.65 1.815 3.02 ;
-        RECT 1.815 2.65 1.87 3.085 ;
-        RECT 1.87 2.795 2.025 3.085 ;
+        RECT 1.335 1.745 1.545 1.76 ;
+        RECT 1.335 1.76 1.615 2.205 ;
+        RECT 1.295 2.205 1.615 2.39 ;
+        RECT 1.295 2.39 1.585 2.415 ;
     END
   END C
   PIN D

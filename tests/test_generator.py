@@ -2,6 +2,7 @@
 # test_generator.py   asg place on good, broken and unroutable inputs
 # ------------------------------------------------------------------------
 
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -10,11 +11,11 @@ import pytest
 
 from assuredgates import netlist, rules, template
 from assuredgates.layout import devices
-from assuredgates.place.model import place
-from assuredgates.route.model import RouteError, route
+from assuredgates.place.model import place, row_limits
+from assuredgates.route.model import RouteError, build_grid, elements, route
 
 sys.path.insert(0, str(Path(__file__).parent))
-from cases import bad_inputs  # noqa: E402
+from cases import bad_inputs, row_bounds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,6 +63,54 @@ def test_unroutable_cli_writes_no_gds(tmp_path):
     assert result.returncode != 0
     assert "hnor4_1" in result.stderr and "routing infeasible" in result.stderr
     assert not (copy / "build/gds/hnor4_1.gds").exists()
+
+
+# ---- routing grid --------------------------------------------------------
+
+def test_grid_keeps_pins_off_metal2_and_heads_clear():
+    cell = netlist.read_cell(ROOT / "cells/hnor4_1.spice", "hnor4_1")
+    tech = template.tech()
+    geometry = devices(place(cell, tech, rules.read_rules(ROOT / "hard.yaml")), tech)
+    grid = build_grid(cell, geometry, tech, metal2=True)
+    ports = set(cell.ports)
+
+    # Metal2 and Via1 for inner nets alone; access pads for pins alone
+    upper = [e for e in elements(grid) if any(layer in ("Metal2", "Via1") for layer, _ in e.shapes)]
+    assert upper and all(not set(e.nets) & ports for e in upper)
+    pads = [pad for options in grid.pads.values() for pad in options]
+    assert pads and all(set(pad.nets) <= ports for pad in pads)
+
+    # every gate head Gat.c or more from both rows
+    heads = [box for e in elements(grid) if e.name.startswith("gc")
+             for layer, box in e.shapes if layer == "GatPoly"]
+    assert heads
+    assert min(box[1] - geometry.n_top for box in heads) >= tech.poly_endcap
+    assert min(geometry.p_bottom - box[3] for box in heads) >= tech.poly_endcap
+
+
+# ---- row bounds ----------------------------------------------------------
+
+def test_row_limits_move_with_pSD_j_and_NW_d():
+    tech = template.tech()
+    hard = rules.read_rules(ROOT / "hard.yaml")
+    base = row_limits(tech, hard)
+    # NMOS from 0.48 um (pSD.j from the tap's pSD) to 1.44 um (NW.d)
+    assert (base["n_bottom_min"], base["n_top_max"]) == (480, 1440)
+
+    wider_psd = row_limits(dataclasses.replace(tech, psd_ngate=tech.psd_ngate + 5), hard)
+    assert wider_psd["n_bottom_min"] == base["n_bottom_min"] + 5
+    wider_well = row_limits(dataclasses.replace(tech, nwell_nactiv=tech.nwell_nactiv + 5), hard)
+    assert wider_well["n_top_max"] == base["n_top_max"] - 5
+
+
+def test_widest_nmos_sits_at_both_bounds(tmp_path):
+    cell = netlist.read_cell(row_bounds.write(tmp_path), row_bounds.NAME)
+    tech = template.tech()
+    hard = rules.read_rules(ROOT / "hard.yaml")
+    placement = place(cell, tech, hard)
+    limits = row_limits(tech, hard)
+    assert placement.nmos_bottom == limits["n_bottom_min"]
+    assert placement.nmos_bottom + 960 == limits["n_top_max"]
 
 
 # ---- broken inputs -------------------------------------------------------

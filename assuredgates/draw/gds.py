@@ -142,6 +142,10 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
         region = metal1.get(port)
         if region is None or region.is_empty():
             raise DrawError(f"{cell_data.name}: port {port} has no Metal1")
+        # A pin joins on Metal1 alone, so a second piece is an open.
+        if region.merged().count() != 1:
+            raise DrawError(f"{cell_data.name}: port {port} Metal1 is in "
+                            f"{region.merged().count()} pieces")
         if port in SUPPLY_NETS:
             y = 0 if port == "VSS" else frame.HEIGHT
             point = db.Point(width // 2, y)

@@ -63,17 +63,25 @@ def diffusion_lengths(tech):
 
 
 def row_limits(tech, rules):
-    """Outer-edge bounds of each row from the tap rule, pSD and straight gates."""
+    """Outer-edge bounds of each row from the tap rule, pSD, NWell and
+    straight gates."""
     straight = tech.poly_endcap + tech.poly_to_activ
-    nmos_bottom_min = frame.TAP_INSET + straight
-    nmos_top_max    = frame.PSD_UPPER[0] - tech.psd_ngate
+
+    # NMOS: tap and its pSD below, the PMOS pSD and the NWell above
+    nmos_bottom_min = max(frame.TAP_INSET + straight,
+                          frame.PSD_BOTTOM[1] + tech.psd_ngate)
+    nmos_top_max    = min(frame.PSD_UPPER[0] - tech.psd_ngate,
+                          frame.NWELL_Y[0] - tech.nwell_nactiv,
+                          frame.TAP_INSET + rules.tap_distance)
+
+    # PMOS: pSD and the n-tap above, the tap rule below
     pmos_top_max    = min(frame.HEIGHT - frame.TAP_INSET - straight,
                           frame.PSD_UPPER[1] - tech.psd_pgate)
     pmos_bottom_min = frame.HEIGHT - frame.TAP_INSET - rules.tap_distance
-    nmos_tap_max    = frame.TAP_INSET + rules.tap_distance
+
     return {
         "n_bottom_min": nmos_bottom_min,
-        "n_top_max":    min(nmos_top_max, nmos_tap_max),
+        "n_top_max":    nmos_top_max,
         "p_top_max":    pmos_top_max,
         "p_bottom_min": pmos_bottom_min,
     }
@@ -263,7 +271,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     wide_p = max(f.width for f in rows["p"])
     n_bottom = model.NewIntVar(limits["n_bottom_min"] // unit, frame.HEIGHT // unit, "n_bottom")
     p_top = model.NewIntVar(0, limits["p_top_max"] // unit, "p_top")
-    model.Add(n_bottom + wide_n // unit <= (frame.PSD_UPPER[0] - tech.psd_ngate) // unit)
+    model.Add(n_bottom + wide_n // unit <= limits["n_top_max"] // unit)
 
     # hardening: n-p spacing
     model.Add((p_top - wide_p // unit) - (n_bottom + wide_n // unit) >= rules.np_spacing // unit)

@@ -108,6 +108,10 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
 
     nets = set(signal)
 
+    # Pins are on Metal1 only, so Metal2 and Via1 serve inner nets alone
+    # (the architecture, Section 4.2).
+    inner = {net for net in signal if net not in cell.ports}
+
     # Metal1 nodes and wires
     def m1(i, j):
         return f"m1_{i}_{j}"
@@ -138,32 +142,37 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
         for j, y in enumerate(rows):
             name = f"m2_{i}_{j}"
             if metal2:
-                grid.vertices[name] = Element(name, [("Metal2", box_around(x, y, half2, half2))], set(nets))
+                grid.vertices[name] = Element(name, [("Metal2", box_around(x, y, half2, half2))], set(inner))
                 # Via1 in both turns of the Metal1 endcap
                 for turn, pad in (("v", m1_pad), ("h", m1_pad[::-1])):
                     via = Element(f"via{turn}_{i}_{j}", [
                         ("Via1",   box_around(x, y, via_half, via_half)),
                         ("Metal1", box_around(x, y, *pad)),
                         ("Metal2", box_around(x, y, *m2_pad)),
-                    ], set(nets))
+                    ], set(inner))
                     grid.arcs.append(Arc(via, (m1(i, j), name)))
             # An access pad is the via's Metal1 enclosure, in either turn.
-            # Keep the access via's Metal2 clear of other nets' Metal2, or the
-            # block router finds the point blocked.
+            # Keep the access via's cut and Metal2 clear of the cell's own
+            # Via1 and Metal2, or the block router finds the point blocked.
             grid.pads[m1(i, j)] = [
                 Element(f"pad{turn}_{i}_{j}", [("Metal1", box_around(x, y, *half_sides))],
-                        set(nets), keepout=[("Metal2", box_around(x, y, *m2_pad))])
+                        set(nets) - inner,
+                        keepout=[("Via1",   box_around(x, y, via_half, via_half)),
+                                 ("Metal2", box_around(x, y, *m2_pad))])
                 for turn, half_sides in (("v", m1_pad), ("h", m1_pad[::-1]))]
         for j in range(len(rows) - 1 if metal2 else 0):
             y0, y1 = rows[j], rows[j + 1]
             element = Element(f"w2_{i}_{j}", [("Metal2", (x - half2, y0 - half2, x + half2, y1 + half2))],
-                              set(nets))
+                              set(inner))
             grid.arcs.append(Arc(element, (f"m2_{i}_{j}", f"m2_{i}_{j + 1}")))
 
     # gate contacts in the channel
     pad_poly = tech.cont // 2 + tech.cont_in_poly
     cont_half = tech.cont // 2
     m1_cont = (cont_half + tech.m1_cont_endcap, cont_half)
+    # Keep each head Gat.c clear of both rows: a jog within Gat.c of the
+    # diffusion bends the gate (the hardening datasheet, Table 1).
+    head_clear = max(tech.poly_endcap, tech.poly_to_activ)
     for gate in devices.gates:
         vertex = f"gate_{gate.slot}"
         grid.vertices[vertex] = None
@@ -174,9 +183,9 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
                 continue
             if y + cont_half + tech.polycont_activ > devices.p_bottom:
                 continue
-            if y - pad_poly - tech.poly_to_activ < devices.n_top:
+            if y - pad_poly - head_clear < devices.n_top:
                 continue
-            if y + pad_poly + tech.poly_to_activ > devices.p_bottom:
+            if y + pad_poly + head_clear > devices.p_bottom:
                 continue
             for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
                 element = Element(f"gc{turn}_{gate.slot}_{j}", [

@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------
 # lef.py   LEF view of a finished cell, written from its GDS
 # ------------------------------------------------------------------------
-#
-# write_lef(gds, spice, cell, out)  the LEF macro of one cell
-# read_lef(path, macro=None)        a small reader of one LEF macro
-# read_ports(spice, cell)           ports, directions and uses from the schematic
-# core_site()                       the kit's standard-cell site (name, w, h)
-# routing_track(layer)              the kit's track pitch and offset of a layer
-#
 # The LEF is drawn from the GDS alone: the size from prBoundary, each pin
 # from the merged Metal1 that carries the pin's label (Metal1.text), and
 # the obstructions from every other Metal1 shape, all Via1 and all Metal2.

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------
+# test_check.py   asg check against a stand-in signoff
+# ------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from assuredgates.cli import main
+
+ROOT   = Path(__file__).resolve().parents[1]
+CHECKS = ["run", "signoff/cell.toml", "-D", "cell=hai22_1", "--only", "drc,lvs,pex,logic"]
+
+
+# ---- stand-in signoff ----------------------------------------------------
+
+def stand_in(tmp_path, monkeypatch, output, status=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    argv = tmp_path / "argv"
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' \"$@\" > '{argv}'\n"
+                      f"printf '%s' '{output}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+    return argv
+
+
+def check(*options, root=ROOT):
+    return main(["--root", str(root), "check", "hai22_1", *options])
+
+
+# ---- corners -------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, message", [
+    ("slow",         "asg check can't run slow alone"),
+    ("nokit",        "unknown corner nokit"),
+    ("typ,,nokit",   "empty name"),
+    ("",             "empty name"),
+    ("typ,slow,typ", "names typ twice"),
+])
+def test_refused_corners_never_call_signoff(tmp_path, monkeypatch, capsys, corner, message):
+    argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
+    assert check("--corner", corner) == 2
+    assert message in capsys.readouterr().err
+    assert not argv.exists()
+
+
+@pytest.mark.parametrize("corner", [["--corner", "typ,slow"], ["--corner", "slow,typ"], []])
+def test_whole_set_runs_drc_lvs_pex_logic(tmp_path, monkeypatch, corner):
+    argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
+    assert check(*corner) == 0
+    assert argv.read_text().splitlines() == CHECKS
+
+
+def test_missing_limits_fail(tmp_path, monkeypatch, capsys):
+    argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
+    assert check("--corner", "typ,slow", root=tmp_path) == 2
+    assert "can't read the corners" in capsys.readouterr().err
+    assert not argv.exists()
+
+
+# ---- output and verdict --------------------------------------------------
+
+@pytest.mark.parametrize("verdict, status", [("SIGNOFF PARTIAL", 0), ("SIGNOFF FAIL", 1)])
+def test_verdict_once_and_last(tmp_path, monkeypatch, capsys, verdict, status):
+    stand_in(tmp_path, monkeypatch, f"drc  hai22_1  pass\n\n{verdict}\n\n", status)
+    assert check("--corner", "typ,slow") == status
+    lines = capsys.readouterr().out.splitlines()
+    assert lines.count(verdict) == 1 and lines[-1] == verdict
+    assert "drc  hai22_1  pass" in lines
+
+
+def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert check("--corner", "typ,slow") == 1
+    assert "can't run signoff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, message", [
+    ("",                  "signoff printed nothing"),
+    ("drc  hai22_1  pass\n", "last line is no verdict"),
+])
+def test_no_verdict_fails(tmp_path, monkeypatch, capsys, output, message):
+    stand_in(tmp_path, monkeypatch, output)
+    assert check() == 1
+    assert message in capsys.readouterr().err

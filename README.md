@@ -4,6 +4,8 @@ assuredgates is a hardened add-on to the IHP SG13G2 standard cells (sg13g2_stdce
 
 The cells are generated, not drawn by hand. Each starts as a SPICE schematic written by hand in cells/. `asg place` orders and folds its transistors with a CP-SAT integer program, routes it on the cell's track grid with a SAT model, and writes the GDS with klayout.db; `asg lef` writes its LEF from that GDS. The design is described in doc/, and doc/design_review.rst tracks the review findings.
 
+`asg check CELL` runs signoff's drc, lvs, pex and logic checks on one cell through signoff/cell.toml, and prints signoff's verdict once, as its last line. Since signoff always runs every corner of the locked limits in signoff/assuredgates.limits.toml, `--corner` accepts only that whole set, in any order (today `typ,slow`), and runs it. A subset such as `--corner slow` or an unknown corner is refused with exit 2 before signoff starts. Without `--corner` the whole set runs.
+
 ## Setting up and running
 
 On a fresh machine, from the project's root, these two commands install what is missing and run the main job (build every cell, then sign off the library):
@@ -11,7 +13,7 @@ On a fresh machine, from the project's root, these two commands install what is 
     bash .ci/setup
     make signoff
 
-`.ci/setup` installs from Debian's packages only a tool that is missing, then the package with `python3 -m pip install -e '.[test]'`. `make cells` builds the cells alone, into build/.
+`.ci/setup` installs from Debian's packages only a tool that is missing, then the package with `python3 -m pip install -e '.[test]'`. `make cells` builds the cells alone, into build/, with each LEF in build/lef. The committed lef/ must equal it, which signoff's `rebuilt` check judges, so copy build/lef/*.lef to lef/ after a change to the generator.
 
 ## Tests
 
