@@ -8,9 +8,10 @@ assuredgates: review
 This is the project's own table of the review findings on the plan. The
 findings R1 to R13 are those of the design review; S1 and
 S2 are the two cases of the second review of the plan, which was made by
-reading the plan and the specification, with nothing simulated. Each row
-gives the failing case in short, the fix that the plan or the project takes
-(or why there is none), and the test or run that covers it.
+reading the plan and the specification, with nothing simulated. T1 to T6
+are the findings of the review of placement by stages and pin access. Each
+row gives the failing case in short, the fix that the plan or the project
+takes (or why there is none), and the test or run that covers it.
 
 Severity is high where the case stores wrong data, or stops release 1 from
 signing off or CI from ending in time; medium where a figure or a check would
@@ -127,7 +128,9 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        0.48 um, two Via1 access points per pin, model sizes reported.
      - ``asg place`` on hai22_1 and hnor4_1, model sizes in doc/cells.rst;
        two access points on every pin, counted by
-       tests/test_cell_views.py. The flops' model sizes are not yet run.
+       tests/test_cell_views.py and reached by OpenROAD in
+       tests/test_pin_access.py (T4). The flops' model sizes are not yet
+       run.
    * - R13
      - low
      - accum16 has no reset, so its Icarus run stays at X, and no clock
@@ -155,10 +158,66 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        plan:review:S2.
      - Not yet run: hdffor is not built; the hdffor issue, in its
        characterisation (stage 4).
+   * - T1
+     - high
+     - Each stage chose its own row offsets, so n-p spacing and a cross-row
+       storage pair fall short at stage boundaries.
+     - The NMOS top and PMOS bottom edges are fixed once a cell and passed
+       to every stage.
+     - Not yet run: the hdffg issue (stage placement).
+   * - T2
+     - high
+     - A free stage order lets the clock nets cross the output stage, and
+       hdffg's routing is UNSAT.
+     - The stage order is fixed in cells/CELL.yaml; the second model
+       chooses only flips and shared diffusion.
+     - Not yet run: the hdffg issue.
+   * - T3
+     - high
+     - A routing split found only after a whole-model time-out costs at
+       least 17 CPU minutes a flop.
+     - The split is fixed in the cell's source, every limit is fatal, and
+       no whole-model probe runs in CI.
+     - Not yet run: the hdffg issue, timed by .ci/run.
+   * - T4
+     - medium
+     - An access count that looks only at the via's Metal2 passes a
+       0.16 um pin strip with another net's Metal1 0.18 um away, and one
+       that ignores the cell's Metal2 passed hai22_1's A1 and B1.
+     - ``assuredgates.views.access`` places the kit's narrowest Via1 of
+       the tech LEF and keeps its Metal1, cut and Metal2 clear of the
+       cell's other Metal1, Via1 and Metal2 by M1.b, V1.b and M2.b.
+       OpenROAD's own pin access on a row of every cell in every flip is
+       the final test.
+     - tests/test_access.py (the strip beside Metal1, Metal2 and Via1 just
+       inside and at the spacing, and the first-landing hai22_1 LEF with
+       A1 and B1 at zero); tests/test_pin_access.py on the committed LEFs
+       and on that LEF.
+   * - T5
+     - medium
+     - Metal2 on pin nets contradicts pins on Metal1, and hai22_1's own
+       Metal2 straps blocked A1 and B1.
+     - The routing model offers Metal2 and Via1 to inner nets alone, the
+       drawing refuses a pin in two Metal1 pieces, and the access count
+       refuses a pin with metal off Metal1. hai22_1 is now one site wider
+       (the cells datasheet, Section 3).
+     - tests/test_generator.py (grid test); neither committed LEF has
+       Metal2; the access count and OpenROAD test above.
+   * - T6
+     - low
+     - The row limits left out pSD.j from the tap's pSD and NW.d, so a
+       placement at 0.40 um would be optimal and fail DRC.
+     - ``row_limits`` reads pSD.j and NW.d from the kit; the NMOS runs
+       from 0.48 to 1.44 um, and Table 2 of the hardening datasheet is
+       recomputed.
+     - tests/test_generator.py (each bound moves with its rule, and a
+       0.96 um NMOS places at both bounds); that cell passed drc and lvs in
+       one ``signoff run signoff/cell.toml --only drc,lvs``, and failed
+       pSD.j when placed by the earlier bounds.
 
 3. Runs in this issue
 =====================
 
-Only R12 has a run so far. The other rows stay "not yet run" until the
-issue named in their last column lands, and the cells, blocks and study
-parts that they need are on signoff/pending.
+R12, T4, T5 and T6 have runs so far. The other rows stay "not yet run"
+until the issue named in their last column lands, and the cells, blocks and
+study parts that they need are on signoff/pending.

@@ -59,7 +59,8 @@ def test_single_row_grid_is_unroutable():
 
 def test_unroutable_cli_writes_no_gds(tmp_path):
     copy = bad_inputs.project(tmp_path, schematics={"hnor4_1": (ROOT / "cells/hnor4_1.spice").read_text()})
-    result = asg("place", "hnor4_1", "--rules", str(copy / "hard.yaml"), "--row-pitch", "2520", cwd=copy)
+    result = asg("place", "hnor4_1", "--rules", str(copy / "hard.yaml"), "--row-pitch", "2520",
+                 "--tries", "1", cwd=copy)
     assert result.returncode != 0
     assert "hnor4_1" in result.stderr and "routing infeasible" in result.stderr
     assert not (copy / "build/gds/hnor4_1.gds").exists()

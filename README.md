@@ -23,7 +23,7 @@ On a fresh machine, from the project's root, these two commands install what is 
 
 ## Tools
 
-The project needs these tools on PATH: `signoff`, which judges the library and comes with the machine (it is no Debian or PyPI package); KLayout, Magic, Netgen and ngspice; and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff run signoff/assuredgates.toml` runs every check; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items stand in signoff/pending, each with its reason.
+The project needs these tools on PATH: `signoff`, which judges the library and comes with the machine (it is no Debian or PyPI package); KLayout, Magic, Netgen and ngspice; OpenROAD, whose own pin access judges every pin of our cells in a row (`python3 -m assuredgates.views.pin_access lef/*.lef`, run by the tests), with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) for its tracks and routing layers; and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `signoff run signoff/assuredgates.toml` runs every check; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items stand in signoff/pending, each with its reason.
 
 Where the plan names a package that is not served under that name, the nearest one is used:
 
