@@ -189,10 +189,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        cell's other Metal1, Via1 and Metal2 by M1.b, V1.b and M2.b.
        OpenROAD's own pin access on a row of every cell in every flip is
        the final test.
-     - tests/test_access.py (the strip beside Metal1, Metal2 and Via1 just
-       inside and at the spacing, and the first-landing hai22_1 LEF with
-       A1 and B1 at zero); tests/test_pin_access.py on the committed LEFs
-       and on that LEF.
+     - tests/test_access.py counts a strip beside Metal1, Metal2 and Via1
+       just inside and at the spacing, and gives A1 and B1 of the
+       first-landing hai22_1 LEF no point. tests/test_pin_access.py runs
+       OpenROAD on the committed LEFs and on that LEF.
    * - T5
      - medium
      - Metal2 on pin nets contradicts pins on Metal1, and hai22_1's own
@@ -201,19 +201,20 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        drawing refuses a pin in two Metal1 pieces, and the access count
        refuses a pin with metal off Metal1. hai22_1 is now one site wider
        (the cells datasheet, Section 3).
-     - tests/test_generator.py (grid test); neither committed LEF has
-       Metal2; the access count and OpenROAD test above.
+     - tests/test_generator.py checks the routing grid. Neither committed
+       LEF has Metal2, and the access count and OpenROAD test above pass
+       on both.
    * - T6
      - low
      - The row limits left out pSD.j from the tap's pSD and NW.d, so a
        placement at 0.40 um would be optimal and fail DRC.
-     - ``row_limits`` reads pSD.j and NW.d from the kit; the NMOS runs
-       from 0.48 to 1.44 um, and Table 2 of the hardening datasheet is
+     - ``row_limits`` reads pSD.j and NW.d from the kit, so the NMOS runs
+       from 0.48 to 1.44 um. Table 2 of the hardening datasheet is
        recomputed.
-     - tests/test_generator.py (each bound moves with its rule, and a
-       0.96 um NMOS places at both bounds); that cell passed drc and lvs in
-       one ``signoff run signoff/cell.toml --only drc,lvs``, and failed
-       pSD.j when placed by the earlier bounds.
+     - tests/test_generator.py moves each bound with its rule and places a
+       0.96 um NMOS at both bounds. That cell passed drc and lvs in one
+       ``signoff run signoff/cell.toml --only drc,lvs``, and failed pSD.j
+       when placed by the earlier bounds.
 
 3. Runs in this issue
 =====================
