@@ -36,10 +36,6 @@ def _nm(value):
     return int(round(float(value) * lefview.NM_PER_UM))
 
 
-def tech_lef():
-    return kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-
-
 def read_vias(path):
     """Single-cut Via1 definitions of a tech LEF, as Via records."""
     path = Path(path)
@@ -85,7 +81,7 @@ def kit_setup():
     values = kit.rules()
     spacing = {lefview.lef_layer_name(layer): _nm(kit.rule(values, rule))
                for layer, rule in (("Metal1", "M1_b"), ("Via1", "V1_b"), ("Metal2", "Mn_b"))}
-    return tuple(narrowest(read_vias(tech_lef()))), spacing
+    return tuple(narrowest(read_vias(lefview.kit_lef("sg13g2_tech.lef")))), spacing
 
 
 # ---- geometry ------------------------------------------------------------

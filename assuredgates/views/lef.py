@@ -33,7 +33,7 @@ def lef_layer_name(key):
 
 # ---- the kit's LEF: site and tracks --------------------------------------
 
-def _kit_lef(name):
+def kit_lef(name):
     path = kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / name
     if not path.is_file():
         raise LefError(f"kit LEF missing: {path}")
@@ -43,7 +43,7 @@ def _kit_lef(name):
 @functools.lru_cache(maxsize=None)
 def core_site():
     """(name, width_um, height_um) of the kit's standard-cell SITE."""
-    path = _kit_lef("sg13g2_stdcell.lef")
+    path = kit_lef("sg13g2_stdcell.lef")
     text = path.read_text()
     match = re.search(r"^\s*SITE\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", text,
                       re.MULTILINE | re.DOTALL)
@@ -58,7 +58,7 @@ def core_site():
 @functools.lru_cache(maxsize=None)
 def routing_track(layer="Metal2"):
     """(pitch_um, offset_um) of a routing layer in the kit's tech LEF."""
-    path = _kit_lef("sg13g2_tech.lef")
+    path = kit_lef("sg13g2_tech.lef")
     text = path.read_text()
     match = re.search(rf"^LAYER\s+{re.escape(layer)}\s*$(.*?)^END\s+{re.escape(layer)}\b",
                       text, re.MULTILINE | re.DOTALL)

@@ -22,7 +22,6 @@ class PinAccessError(Exception):
 
 # ---- setup ---------------------------------------------------------------
 
-KIT_LEF_DIR   = ("libs.ref", "sg13g2_stdcell", "lef")
 TECH_LEF      = "sg13g2_tech.lef"
 STDCELL_LEF   = "sg13g2_stdcell.lef"
 NEIGHBOURS    = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a22oi_1", "sg13g2_nor4_1")
@@ -37,10 +36,10 @@ PASS_FILES    = re.compile(r"^pass_\d+\.(def|tcl|log)$")
 
 
 def kit_lef(name):
-    path = kit.kit_root().joinpath(*KIT_LEF_DIR, name)
-    if not path.is_file():
-        raise PinAccessError(f"kit LEF missing: {path}")
-    return path
+    try:
+        return lefview.kit_lef(name)
+    except lefview.LefError as error:
+        raise PinAccessError(str(error))
 
 
 def platform_dir():
