@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import os
 import subprocess
 import sys
 import tomllib
@@ -104,6 +105,46 @@ def command_lef(args):
     return 0
 
 
+# ---- harden --------------------------------------------------------------
+
+KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def harden(root, cell, rules, gds=None, out=None):
+    """Run the hardening checker on one cell: 0 pass, 1 violation, 2 unreadable."""
+    from .harden.checker import HardenError, check, summary, write_report
+
+    root = Path(root)
+    gds = gds or root / "build" / "gds" / f"{cell}.gds"
+    out = out or root / "build" / "hard" / f"{cell}.json"
+    try:
+        report = check(gds, root / rules if not Path(rules).is_absolute() else rules, top=cell)
+    except HardenError as error:
+        print(f"asg harden: {cell}: {error}", file=sys.stderr)
+        return 2
+    write_report(report, out)
+    print(f"asg harden: {summary(report)}")
+    for failure in report["failures"]:
+        print(f"asg harden: {cell}: {failure}", file=sys.stderr)
+    return 1 if report["failures"] else 0
+
+
+def command_harden(args):
+    worst = 0
+    for cell in args.cells:
+        if args.kit:
+            root = os.environ.get("PDK_ROOT")
+            if not root:
+                print("asg harden: PDK_ROOT is not set", file=sys.stderr)
+                return 2
+            status = harden(args.root, cell, args.rules, gds=Path(root) / KIT_GDS,
+                            out=Path(args.root) / "build" / "hard" / "kit" / f"{cell}.json")
+        else:
+            status = harden(args.root, cell, args.rules)
+        worst = max(worst, status)
+    return worst
+
+
 # ---- check ---------------------------------------------------------------
 
 # signoff takes its corners from the locked limits, which cell.toml includes
@@ -162,6 +203,9 @@ def command_check(args):
         print(f"asg check: {error}", file=sys.stderr)
         return 2
 
+    # hardening checker first; signoff runs whatever it says
+    hardened = harden(args.root, args.cell, args.rules)
+
     command = ["signoff", "run", "signoff/cell.toml", "-D", f"cell={args.cell}",
                "--only", CHECKS]
     try:
@@ -192,7 +236,7 @@ def command_check(args):
     if not last.startswith("SIGNOFF "):
         print(f"asg check: signoff's last line is no verdict: {last}", file=sys.stderr)
         return status or 1
-    return status
+    return status or (1 if hardened else 0)
 
 
 # ---- main ----------------------------------------------------------------
@@ -216,8 +260,16 @@ def parser():
     lef.add_argument("--out", default="build/lef")
     lef.set_defaults(run=command_lef)
 
-    check = commands.add_parser("check", help=f"run signoff's {CHECKS} on one cell")
+    hard = commands.add_parser("harden", help="measure the hardening rules on built or kit cells")
+    hard.add_argument("cells", nargs="+")
+    hard.add_argument("--rules", default="hard.yaml")
+    hard.add_argument("--kit", action="store_true",
+                      help="read the cells from the kit's sg13g2_stdcell GDS under PDK_ROOT")
+    hard.set_defaults(run=command_harden)
+
+    check = commands.add_parser("check", help=f"the hardening checker, then signoff's {CHECKS} on one cell")
     check.add_argument("cell")
+    check.add_argument("--rules", default="hard.yaml")
     check.add_argument("--corner", default=None,
                        help="every corner of the locked limits, in any order (the default)")
     check.set_defaults(run=command_check)

@@ -109,9 +109,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        is caught only by chance.
      - The objective pulls the PMOS and NMOS rows together, so a clean cell
        sits at the tap limit and a patched one beyond it.
-     - Not yet run: the hardening checker issue, with the fault
-       drop_tap_constraint and a test of which cells have a tight tap
-       constraint.
+     - tests/test_tap_tight.py shows that hai22_1 and hnor4_1 both move
+       0.01 um without the tap rule. In ``signoff run
+       signoff/assuredgates.toml --only faults`` the fault
+       drop_tap_constraint is caught by the tap_distance row at -0.01 um.
    * - R11
      - medium
      - Critical-charge bisection has no upper bracket in states that never

@@ -6,7 +6,8 @@ assuredgates: hardening
 ========
 
 Four layout rules harden the cells. Each is a hard constraint of the
-placement model in ``asg place``, and each number is given once, in
+placement model in ``asg place``, and the hardening checker of Section 4
+measures each again on the finished GDS. Each number is given once, in
 hard.yaml. Table 1 lists them with the reason for each value. The kit's
 rules are named as the SG13G2 layout rules give them.
 
@@ -101,10 +102,172 @@ inner edge, which keeps the NMOS drains as near their tap as the rules
 allow. In hai22_1 and hnor4_1 (build/place/CELL.json from ``make cells``)
 the row gap settles at np_spacing_um, with the NMOS row from 0.49 to 1.23 um
 and the PMOS row from 2.23 to 3.30 um, so the PMOS row sits at its tap limit.
-By the bounds of Table 2, the NMOS row could go only 0.01 um lower without
-the tap constraint, to 0.48 um, and the PMOS row with it, which would put
-the PMOS drains 1.41 um from their tap. A patched placement therefore
-misses the rule by 0.01 um, which the checker must resolve. No placement
-without the constraint has been run (review finding R10). The hardening
-checker that measures this on the GDS is not written yet and is on
-signoff/pending.
+
+Without the tap constraint both rows drop by 0.01 um, to an NMOS row from
+0.48 um and a PMOS row to 3.29 um, which puts the PMOS drains 1.41 um from
+their tap (review finding R10). tests/test_tap_tight.py places each cell
+with hard.yaml and with a copy whose tap_distance_um is 20 um, and shows
+that both cells move, so the tap constraint is tight in both. The planted
+fault tests/faults/drop_tap_constraint.patch deletes the constraint from
+the placement model. In ``signoff run signoff/assuredgates.toml --only
+faults`` the rebuilt cells fail the locked tap_distance row at -0.01 um.
+
+4. Hardening checker
+====================
+
+The checker measures the rules on the finished GDS and shares no code
+with the generator. It reads the GDS, hard.yaml, the kit's layer map and
+the kit's Gat.c, and it finds the devices with klayout.db's own
+LayoutToNetlist. ``asg harden CELL`` runs it and writes
+build/hard/CELL.json with each rule's worst value and its place. It exits
+with 1 on a violation and 2 on an input it can't read, such as a missing
+or garbled GDS, a rules file with an unknown key, or a layout with no tap
+or no device. ``asg check CELL`` runs it before signoff.
+
+Diffusion is classed by the kit's layers. Activ under pSD is p-type and
+the rest n-type. Inside NWell, p-type Activ is PMOS diffusion and n-type
+Activ is the n-tap. Outside NWell, n-type Activ is NMOS diffusion and
+p-type Activ is the substrate tap. A net that touches a tap is a supply.
+Every other source or drain net of an extracted device is a drain.
+
+Each rule is measured as follows.
+
+* **Tap distance.** For every drain piece, the farthest point from the
+  nearest tap of its own well, the substrate tap for NMOS and the n-tap of
+  the same NWell for PMOS. A branch and bound over boxes finds it. The
+  corners of a box bound it from below, and the least over taps of the
+  farthest corner bounds it from above. The search stops when the bounds
+  are within 0.01 nm, and it fails as undecided after 200,000 boxes.
+* **n-p spacing.** The least distance between NMOS and PMOS device
+  diffusion, the Activ pieces that hold a gate.
+* **Straight gates.** A gate is bent if it is not one rectangle, or if its
+  GatPoly leaves the gate's straight line closer than Gat.c to the gate's
+  own diffusion. The straight line is the widest box of GatPoly that
+  carries the gate on in the direction in which it crosses its diffusion.
+  GatPoly off every straight line and closer than Gat.c to any other
+  device diffusion counts once as stray poly. The figure bent_gates is
+  bent gates plus stray poly.
+* **Storage spacing.** Not measured yet. A cell with storage pairs in
+  hard.yaml fails the checker, so that no pair passes unmeasured.
+
+The hardening bench of signoff/assuredgates.toml runs the checker on every
+cell of [library] and prints the figures of the locked spec rows. It takes
+the least margin over the cells and the sum of bent_gates. It also reads
+the netlists that signoff extracts, and fails unless the checker finds the
+same transistors, by width and length, in every cell.
+
+Two layouts of tests/cases/hard_layouts.py check the distance against a
+hand calculation. In the first, a drain corner lies 0.822 um right of the
+end of a tap and 1.096 um above it, 1.370 um by the 3-4-5 triangle. In the
+second, the farthest point lies midway between two taps at no corner of
+the drain, at 1.193 um. The checker gives both within 1 nm.
+
+5. Our cells and the kit's
+==========================
+
+Table 3 gives each rule's worst value on our cells and on kit cells of
+the same kinds, from ``asg harden hai22_1 hnor4_1`` and ``asg harden --kit
+sg13g2_a22oi_1 sg13g2_nor4_1 sg13g2_nand4_1 sg13g2_a21oi_1
+sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_lgcp_1``. A bent gate is given
+against the cell's gate count.
+
+.. list-table:: Table 3. Worst values of the hardening rules
+   :header-rows: 1
+   :widths: 24 18 18 20 20
+
+   * - Cell
+     - Tap distance (um)
+     - n-p spacing (um)
+     - Bent gates
+     - Stray poly
+   * - hai22_1
+     - 1.400
+     - 1.000
+     - 0 of 8
+     - 0
+   * - hnor4_1
+     - 1.400
+     - 1.000
+     - 0 of 8
+     - 0
+   * - sg13g2_a22oi_1
+     - 1.450
+     - 0.960
+     - 6 of 8
+     - 0
+   * - sg13g2_nor4_1
+     - 1.570
+     - 0.730
+     - 4 of 8
+     - 0
+   * - sg13g2_nand4_1
+     - 1.500
+     - 0.780
+     - 0 of 8
+     - 0
+   * - sg13g2_a21oi_1
+     - 1.570
+     - 0.620
+     - 6 of 6
+     - 0
+   * - sg13g2_dfrbpq_1
+     - 1.630
+     - 0.625
+     - 11 of 32
+     - 2
+   * - sg13g2_dlhq_1
+     - 1.725
+     - 0.620
+     - 4 of 18
+     - 5
+   * - sg13g2_lgcp_1
+     - 1.570
+     - 0.625
+     - 11 of 20
+     - 1
+
+Every kit cell of Table 3 breaks the tap rule and the n-p rule. Its worst
+drain lies 0.05 to 0.325 um past tap_distance_um, and its rows lie 0.04 to
+0.38 um closer than np_spacing_um. Every kit cell but sg13g2_nand4_1
+breaks the straight-gate rule too. Their gates widen or bend 0.07 to
+0.175 um from their diffusion, inside Gat.c. In sg13g2_dfrbpq_1 the worst
+drain is an NMOS drain under a notch of the NWell, 1.78 um above the cell's
+bottom edge.
+
+6. What each rule costs
+=======================
+
+Each cell was placed again by ``asg place CELL --rules FILE`` in a copy of
+the project, with one rule of a copy of hard.yaml relaxed. Table 4 gives
+the width against the cell's 7 and 6 sites with every rule.
+
+.. list-table:: Table 4. Width with one rule relaxed
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Rule relaxed
+     - hai22_1
+     - hnor4_1
+   * - tap_distance_um to 20 um
+     - 6 sites, 0.48 um narrower
+     - 6 sites, no change
+   * - np_spacing_um to 0.005 um
+     - 7 sites, no change
+     - 6 sites, no change
+   * - straight_gates
+     - not measured
+     - not measured
+   * - storage_spacing_um
+     - no storage pair
+     - no storage pair
+
+With the tap rule relaxed, hai22_1 routes at 6 sites on its first
+placement, with both rows 0.01 um lower. With the rule, none of its 6-site
+placements routes. The 0.01 um that the tap rule holds the rows up
+therefore costs hai22_1 a site. How the shift meets the 0.21 um Metal1
+grid was not traced. With the n-p rule relaxed, the objective closes the row
+gap to 0.79 um, where NW.d stops the NMOS row. The narrower channel
+left no 6-site placement of hai22_1 routable in 6 tries, and ``asg place
+hai22_1 --tries 12`` routed it at 7 sites after the widening.
+The generator draws only straight gates and refuses straight_gates: false,
+so that rule's cost can't be measured by this method.

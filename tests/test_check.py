@@ -2,6 +2,8 @@
 # test_check.py   asg check against a stand-in signoff
 # ------------------------------------------------------------------------
 
+import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,8 @@ import pytest
 from assuredgates.cli import main
 
 ROOT   = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import hard_layouts  # noqa: E402
 CHECKS = ["run", "signoff/cell.toml", "-D", "cell=hai22_1", "--only", "drc,lvs,pex,logic"]
 
 
@@ -85,3 +89,32 @@ def test_no_verdict_fails(tmp_path, monkeypatch, capsys, output, message):
     stand_in(tmp_path, monkeypatch, output)
     assert check() == 1
     assert message in capsys.readouterr().err
+
+
+# ---- hardening checker first ---------------------------------------------
+
+def test_hardening_failure_fails_check_after_signoff(tmp_path, monkeypatch, capsys):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "assuredgates.limits.toml", root / "signoff")
+    shutil.copy(ROOT / "hard.yaml", root)
+    (root / "build" / "gds").mkdir(parents=True)
+    hard_layouts.plain(root / "build" / "gds" / "hai22_1.gds", nmos_top=1551, pmos_bottom=2600,
+                       name="hai22_1")
+
+    argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PASS\n")
+    assert check(root=root) == 1
+    printed = capsys.readouterr()
+    assert "tap distance 1.401 um over 1.40 um" in printed.err
+    assert printed.out.rstrip().endswith("SIGNOFF PASS")
+    assert argv.read_text().splitlines() == CHECKS
+
+
+def test_unreadable_gds_fails_check(tmp_path, monkeypatch, capsys):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "assuredgates.limits.toml", root / "signoff")
+    shutil.copy(ROOT / "hard.yaml", root)
+    stand_in(tmp_path, monkeypatch, "SIGNOFF PASS\n")
+    assert check(root=root) == 1
+    assert "GDS missing" in capsys.readouterr().err

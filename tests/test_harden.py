@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------
+# test_harden.py   hardening checker on constructed layouts
+# ------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from assuredgates.harden.checker import HardenError, check
+from assuredgates.harden.geometry import GeometryError, farthest_point
+from assuredgates.cli import main
+
+ROOT  = Path(__file__).resolve().parents[1]
+RULES = ROOT / "hard.yaml"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import hard_layouts as cases  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+
+
+def run(path, rules=RULES):
+    return check(path, rules, top="case")
+
+
+# ---- tap distance --------------------------------------------------------
+
+# hard.yaml's 1.40 um from the tap top at 150 nm puts the limit at 1550.
+@pytest.mark.parametrize("top, verdict", [(1550, "pass"), (1551, "fail")])
+def test_tap_distance_at_and_past_the_limit(tmp_path, top, verdict):
+    report = run(cases.plain(tmp_path / "case.gds", nmos_top=top, pmos_bottom=2600))
+    assert report["tap_distance"]["verdict"] == verdict
+    assert report["tap_distance"]["worst_um"] == pytest.approx((top - 150) / 1000, abs=1e-6)
+    assert bool(report["failures"]) == (verdict == "fail")
+
+
+@pytest.mark.parametrize("first, second", [(1300, 1450), (1450, 1300)])
+def test_tap_distance_takes_the_farther_drain(tmp_path, first, second):
+    report = run(cases.two_nmos(tmp_path / "case.gds", first, second))
+    worst = report["tap_distance"]
+    assert worst["worst_um"] == pytest.approx(1.30, abs=1e-6)
+    farther_x = 0.5 if first > second else 2.5
+    assert farther_x <= worst["place"]["x_um"] <= farther_x + 0.71
+    assert worst["place"]["device"] == "NMOS"
+
+
+def test_pmos_drain_measured_to_the_n_tap(tmp_path):
+    # PMOS bottom 2229 is 1401 nm below the n-tap at 3630.
+    report = run(cases.plain(tmp_path / "case.gds", nmos_top=1000, pmos_bottom=2229))
+    assert report["tap_distance"]["worst_um"] == pytest.approx(1.401, abs=1e-6)
+    assert report["tap_distance"]["place"]["device"] == "PMOS"
+    assert report["tap_distance"]["verdict"] == "fail"
+
+
+# ---- hand calculations ---------------------------------------------------
+
+def test_diagonal_distance_is_the_3_4_5_triangle(tmp_path):
+    report = run(cases.diagonal(tmp_path / "case.gds"))
+    assert abs(report["tap_distance"]["worst_um"] - 1.370) <= 0.001
+    assert report["tap_distance"]["place"]["x_um"] == pytest.approx(1.822)
+    assert report["tap_distance"]["place"]["y_um"] == pytest.approx(1.246)
+
+
+def test_far_point_between_two_taps_lies_on_an_edge(tmp_path):
+    report = run(cases.between_taps(tmp_path / "case.gds"))
+    assert abs(report["tap_distance"]["worst_um"] - 1.192686) <= 0.001
+    assert report["tap_distance"]["place"]["x_um"] == pytest.approx(1.2, abs=0.001)
+
+
+def test_search_converges_off_the_corners():
+    drain = [db.Box(430, 600, 2150, 800)]
+    taps = [db.Box(0, -150, 200, 150), db.Box(2200, -150, 2400, 150)]
+    lower, upper, (x, y) = farthest_point(drain, taps)
+    assert lower <= 1192.686 <= upper + 0.001
+    assert upper - lower <= 0.01
+    assert (x, y) == (pytest.approx(1200, abs=0.05), 800)
+
+
+def test_search_limit_is_undecided_not_a_pass():
+    drain = [db.Box(430, 600, 2150, 800)]
+    taps = [db.Box(0, -150, 200, 150), db.Box(2200, -150, 2400, 150)]
+    with pytest.raises(GeometryError, match="undecided"):
+        farthest_point(drain, taps, limit=3)
+
+
+# ---- n-p spacing ---------------------------------------------------------
+
+@pytest.mark.parametrize("gap, verdict", [(1000, "pass"), (999, "fail")])
+def test_np_spacing_at_and_past_the_limit(tmp_path, gap, verdict):
+    report = run(cases.plain(tmp_path / "case.gds", nmos_top=1200, pmos_bottom=1200 + gap))
+    assert report["np_spacing"]["verdict"] == verdict
+    assert report["np_spacing"]["worst_um"] == pytest.approx(gap / 1000, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1100, 1200), (1200, 1100)])
+def test_np_spacing_takes_the_nearer_pair(tmp_path, first, second):
+    report = run(cases.two_pairs(tmp_path / "case.gds", first, second))
+    assert report["np_spacing"]["worst_um"] == pytest.approx(1.100, abs=1e-6)
+    nearer_x = 0.5 if first < second else 3.5
+    assert nearer_x <= report["np_spacing"]["place"]["x_um"] <= nearer_x + 0.71
+
+
+def test_np_spacing_diagonal(tmp_path):
+    # NMOS ends at x = 1710; the PMOS starts 600 right and 800 above: 1000.
+    report = run(cases.plain(tmp_path / "case.gds", nmos_top=1200, pmos_bottom=2000, pmos_x=2310))
+    assert report["np_spacing"]["worst_um"] == pytest.approx(1.000, abs=1e-6)
+    assert report["np_spacing"]["verdict"] == "pass"
+
+
+# ---- straight gates ------------------------------------------------------
+
+@pytest.mark.parametrize("turned", [False, True])
+@pytest.mark.parametrize("distance, count", [(180, 0), (179, 1)])
+def test_head_at_and_inside_gat_c(tmp_path, distance, count, turned):
+    report = run(cases.head(tmp_path / "case.gds", distance, turned=turned))
+    assert report["straight_gates"]["count"] == count
+    assert bool(report["failures"]) == bool(count)
+
+
+@pytest.mark.parametrize("heads", [1, 2])
+def test_each_bent_gate_counts_once(tmp_path, heads):
+    report = run(cases.head(tmp_path / "case.gds", 100, heads=heads))
+    gates = report["straight_gates"]
+    assert (gates["bent"], gates["stray"], gates["count"]) == (heads, 0, heads)
+
+
+@pytest.mark.parametrize("distance, count", [(180, 0), (179, 1)])
+def test_stray_poly_at_and_inside_gat_c(tmp_path, distance, count):
+    report = run(cases.stray(tmp_path / "case.gds", distance))
+    assert (report["straight_gates"]["bent"], report["straight_gates"]["stray"]) == (0, count)
+
+
+def test_gate_that_steps_over_its_diffusion(tmp_path):
+    report = run(cases.bent_gate(tmp_path / "case.gds"))
+    assert "gate is not one rectangle" in [p["why"] for p in report["straight_gates"]["places"]]
+
+
+def test_straight_gates_false_reports_but_passes(tmp_path):
+    rules = tmp_path / "hard.yaml"
+    rules.write_text(RULES.read_text().replace("straight_gates:      true", "straight_gates:      false"))
+    report = run(cases.head(tmp_path / "case.gds", 100), rules)
+    assert report["straight_gates"]["count"] == 1
+    assert report["failures"] == []
+
+
+# ---- inputs it can't read ------------------------------------------------
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(HardenError, match="GDS missing"):
+        run(tmp_path / "none.gds")
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "case.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(HardenError, match="GDS unreadable"):
+        run(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tap_distance_um: [1.4\n",                        "can't read it as YAML"),
+    ("- 1.40\n",                                       "no mapping"),
+    (None,                                             "unknown key 'tap_distance_nm'"),
+    ("tap_distance_um: 1.40\n",                        "no 'storage_spacing_um'"),
+])
+def test_bad_rules_file(tmp_path, text, message):
+    rules = tmp_path / "hard.yaml"
+    if text is None:
+        text = RULES.read_text() + "tap_distance_nm: 1400\n"
+    rules.write_text(text)
+    with pytest.raises(HardenError, match=message):
+        run(cases.plain(tmp_path / "case.gds"), rules)
+
+
+def test_negative_length_refused(tmp_path):
+    rules = tmp_path / "hard.yaml"
+    rules.write_text(RULES.read_text().replace("np_spacing_um:       1.00", "np_spacing_um:       -1.00"))
+    with pytest.raises(HardenError, match="np_spacing_um is not a positive length"):
+        run(cases.plain(tmp_path / "case.gds"), rules)
+
+
+def test_missing_rules_file(tmp_path):
+    with pytest.raises(HardenError, match="rules file missing"):
+        run(cases.plain(tmp_path / "case.gds"), tmp_path / "none.yaml")
+
+
+def test_no_tap(tmp_path):
+    with pytest.raises(HardenError, match="no tap diffusion"):
+        run(cases.no_tap(tmp_path / "case.gds"))
+
+
+def test_no_device(tmp_path):
+    with pytest.raises(HardenError, match="no device"):
+        run(cases.no_device(tmp_path / "case.gds"))
+
+
+def test_storage_pairs_not_measured_fail(tmp_path):
+    rules = tmp_path / "hard.yaml"
+    rules.write_text(RULES.read_text().replace("storage_nodes: {}", "storage_nodes:\n  case: [[m1, s1]]"))
+    with pytest.raises(HardenError, match="storage-spacing rule is not measured"):
+        run(cases.plain(tmp_path / "case.gds"), rules)
+
+
+def test_unknown_kit_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(HardenError, match="no ihp-sg13g2 KLayout technology"):
+        run(tmp_path / "case.gds")
+
+
+# ---- asg harden ----------------------------------------------------------
+
+def test_asg_harden_exit_codes(tmp_path, capsys):
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    (tmp_path / "hard.yaml").write_text(RULES.read_text())
+    good = cases.plain(tmp_path / "build" / "gds" / "case.gds")
+    assert main(["--root", str(tmp_path), "harden", "case"]) == 0
+    assert (tmp_path / "build" / "hard" / "case.json").is_file()
+
+    cases.plain(good, nmos_top=1551, pmos_bottom=2600)
+    assert main(["--root", str(tmp_path), "harden", "case"]) == 1
+    assert "tap distance 1.401 um over 1.40 um" in capsys.readouterr().err
+
+    good.unlink()
+    assert main(["--root", str(tmp_path), "harden", "case"]) == 2

@@ -4,7 +4,9 @@ assuredgates is a hardened add-on to the IHP SG13G2 standard cells (sg13g2_stdce
 
 The cells are generated, not drawn by hand. Each starts as a SPICE schematic written by hand in cells/. `asg place` orders and folds its transistors with a CP-SAT integer program, routes it on the cell's track grid with a SAT model, and writes the GDS with klayout.db; `asg lef` writes its LEF from that GDS. The design is described in doc/, and doc/design_review.rst tracks the review findings.
 
-`asg check CELL` runs signoff's drc, lvs, pex and logic checks on one cell through signoff/cell.toml, and prints signoff's verdict once, as its last line. Since signoff always runs every corner of the locked limits in signoff/assuredgates.limits.toml, `--corner` accepts only that whole set, in any order (today `typ,slow`), and runs it. A subset such as `--corner slow` or an unknown corner is refused with exit 2 before signoff starts. Without `--corner` the whole set runs.
+`asg harden CELL` measures the hardening rules of hard.yaml on the cell's GDS with a checker of its own and writes build/hard/CELL.json; `asg harden --kit sg13g2_a22oi_1` measures a kit cell the same way. It exits with 1 on a violation and 2 on an input it can't read. Section 4 of the hardening datasheet describes the method.
+
+`asg check CELL` runs the hardening checker, then signoff's drc, lvs, pex and logic checks on one cell through signoff/cell.toml, and prints signoff's verdict once, as its last line. It exits non-zero when either fails. Since signoff always runs every corner of the locked limits in signoff/assuredgates.limits.toml, `--corner` accepts only that whole set, in any order (today `typ,slow`), and runs it. A subset such as `--corner slow` or an unknown corner is refused with exit 2 before signoff starts. Without `--corner` the whole set runs.
 
 ## Setting up and running
 
