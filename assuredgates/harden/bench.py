@@ -40,7 +40,8 @@ def library(config):
 
 # ---- extracted netlist ---------------------------------------------------
 
-def number(text):
+def micrometres(text):
+    """A SPICE length with the u suffix, or in metres without one."""
     match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
     if not match:
         raise ValueError(text)
@@ -65,7 +66,7 @@ def extracted_devices(path):
             lines.append(line)
 
     cells, current = {}, None
-    for number_, line in enumerate(lines, 1):
+    for line_number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -79,14 +80,14 @@ def extracted_devices(path):
             models = [word for word in words if word in MODELS]
             values = dict(word.split("=", 1) for word in words if "=" in word)
             try:
-                cells[current].append((MODELS[models[0]], round(number(values["w"]), 4),
-                                       round(number(values["l"]), 4)))
+                cells[current].append((MODELS[models[0]], round(micrometres(values["w"]), 4),
+                                       round(micrometres(values["l"]), 4)))
             except (IndexError, KeyError, ValueError):
-                raise HardenError(f"{path}:{number_}: device line not understood: {line.strip()}")
+                raise HardenError(f"{path}:{line_number}: device line not understood: {line.strip()}")
         elif current is not None and head[0] in "cr":
             continue
         else:
-            raise HardenError(f"{path}:{number_}: line not understood: {line.strip()}")
+            raise HardenError(f"{path}:{line_number}: line not understood: {line.strip()}")
     if current is not None:
         raise HardenError(f"{path}: subcircuit {current} has no .ends")
     if not cells:
