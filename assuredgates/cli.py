@@ -118,7 +118,7 @@ def harden(root, cell, rules, gds=None, out=None):
     gds = gds or root / "build" / "gds" / f"{cell}.gds"
     out = out or root / "build" / "hard" / f"{cell}.json"
     try:
-        report = check(gds, root / rules if not Path(rules).is_absolute() else rules, top=cell)
+        report = check(gds, root / rules, top=cell)
     except HardenError as error:
         print(f"asg harden: {cell}: {error}", file=sys.stderr)
         return 2

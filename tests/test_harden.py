@@ -222,3 +222,13 @@ def test_asg_harden_exit_codes(tmp_path, capsys):
 
     good.unlink()
     assert main(["--root", str(tmp_path), "harden", "case"]) == 2
+
+
+def test_asg_harden_reads_kit_cells(tmp_path, monkeypatch, capsys):
+    (tmp_path / "hard.yaml").write_text(RULES.read_text())
+    assert main(["--root", str(tmp_path), "harden", "--kit", "sg13g2_nand4_1"]) == 1
+    assert "sg13g2_nand4_1: tap distance 1.500 um over 1.40 um" in capsys.readouterr().err
+    assert (tmp_path / "build" / "hard" / "kit" / "sg13g2_nand4_1.json").is_file()
+
+    monkeypatch.delenv("PDK_ROOT")
+    assert main(["--root", str(tmp_path), "harden", "--kit", "sg13g2_nand4_1"]) == 2
