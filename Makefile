@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------
 # make setup      tools and the package (.ci/setup)
 # make cells      place and draw every cell, then write its LEF in build/lef
+# make char       extract and characterise them: build/lib, build/verilog
 # make test       the tests (python3 -m pytest -q tests)
-# make signoff    the cells, then signoff run signoff/assuredgates.toml
+# make signoff    the cells and their views, then signoff run
 #
 # make -j N cells places the cells side by side; each solve has one worker.
 
@@ -14,7 +15,7 @@ RULES = hard.yaml
 # asg lies where pip put its scripts, which a pyenv shim may not cover yet.
 export PATH := $(shell python3 -c 'import sysconfig; print(sysconfig.get_path("scripts"))' 2>/dev/null):$(PATH)
 
-.PHONY: setup cells test signoff $(CELLS:%=place-%) $(CELLS:%=lef-%)
+.PHONY: setup cells char test signoff $(CELLS:%=place-%) $(CELLS:%=lef-%)
 
 setup:
 	bash .ci/setup
@@ -32,10 +33,16 @@ $(CELLS:%=place-%): place-%:
 $(CELLS:%=lef-%): lef-%: $(CELLS:%=place-%)
 	asg lef $*
 
+# ---- views ---------------------------------------------------------------
+
+# One ngspice run a worker, as many workers as nproc gives.
+char: cells
+	asg char
+
 # ---- tests and sign-off --------------------------------------------------
 
 test:
 	python3 -m pytest -q tests
 
-signoff: cells
+signoff: char
 	signoff run signoff/assuredgates.toml

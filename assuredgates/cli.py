@@ -157,7 +157,8 @@ class CheckError(Exception):
     pass
 
 
-def locked_corners(root):
+def locked_settings(root):
+    """Every [[corner]] of the locked limits, with its process, vdd and temp."""
     path = Path(root) / LIMITS
     try:
         with path.open("rb") as file:
@@ -170,10 +171,15 @@ def locked_corners(root):
     names = [corner.get("name") if isinstance(corner, dict) else None for corner in corners]
     if not all(isinstance(name, str) and name for name in names):
         raise CheckError(f"{path} has a [[corner]] without a name")
-    return names
+    return corners
 
 
-def chosen_corners(text, locked):
+def locked_corners(root):
+    return [corner["name"] for corner in locked_settings(root)]
+
+
+def named_corners(text, locked):
+    """Corner names of an option, each once and each locked."""
     if text is None:
         return list(locked)
     names = [name.strip() for name in text.split(",")]
@@ -190,7 +196,13 @@ def chosen_corners(text, locked):
     unknown = [name for name in names if name not in locked]
     if unknown:
         raise CheckError(f"unknown corner {unknown[0]}; the locked limits have {every}")
+    return names
+
+
+def chosen_corners(text, locked):
+    names = named_corners(text, locked)
     if set(names) != set(locked):
+        every = ", ".join(locked)
         raise CheckError(f"signoff runs every corner of the locked limits ({every}); "
                          f"asg check can't run {' and '.join(names)} alone")
     return names
@@ -239,6 +251,82 @@ def command_check(args):
     return status or (1 if hardened else 0)
 
 
+# ---- char ----------------------------------------------------------------
+
+CONFIG      = "signoff/assuredgates.toml"
+KIT_CONFIG  = "signoff/kitpeers.toml"
+
+
+def configured_cells(root, config):
+    path = Path(root) / config
+    try:
+        with path.open("rb") as file:
+            cells = tomllib.load(file)["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"can't read [library] cells of {path}: {error!r}")
+    return cells
+
+
+def command_char(args):
+    import time
+
+    from .char import run as char_run
+    from .char import sources
+    from .views.liberty import LibertyError, library_name, write_library
+    from .views.verilog import ViewError, verify_view, write_view
+
+    root = Path(args.root)
+    config = KIT_CONFIG if args.kit else CONFIG
+    try:
+        settings = {corner["name"]: corner for corner in locked_settings(root)}
+        corners = [settings[name] for name in named_corners(args.corner, list(settings))]
+        names = args.cells or configured_cells(root, config)
+    except CheckError as error:
+        print(f"asg char: {error}", file=sys.stderr)
+        return 2
+    workers = args.workers or len(os.sched_getaffinity(0))
+    out = root / "build" / "char" / ("kit" if args.kit else "")
+    started = time.monotonic()
+
+    # extract and characterise; a failed run writes nothing
+    try:
+        cells = []
+        for name in names:
+            netlist = sources.extract(root, config, name)
+            cells.append(sources.kit_cell(name, netlist) if args.kit
+                         else sources.own_cell(root, name, netlist))
+        results, runs = char_run.characterise(cells, corners, out / "runs", workers)
+    except char_run.CharError as error:
+        print(f"asg char: {error}", file=sys.stderr)
+        return 1
+
+    # tables, then the views of our cells
+    for result in results:
+        path = out / f"{result['cell']}_{result['corner']['name']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+    if not args.kit:
+        try:
+            for corner in corners:
+                mine = [result for result in results if result["corner"] is corner]
+                library = root / "build" / "lib" / f"{library_name(corner)}.lib"
+                write_library(mine, library)
+                print(f"asg char: {corner['name']} -> {library}")
+                if corner["name"] == args.view_corner:
+                    for cell in cells:
+                        view = root / "build" / "verilog" / f"{cell.name}.v"
+                        write_view(cell.name, root / "cells" / f"{cell.name}.v", library, view)
+                        verify_view(view, library)
+                        print(f"asg char: {cell.name} -> {view}")
+        except (LibertyError, ViewError) as error:
+            print(f"asg char: {error}", file=sys.stderr)
+            return 1
+
+    print(f"asg char: {len(cells)} cells at {', '.join(c['name'] for c in corners)}: "
+          f"{runs} ngspice runs on {workers} workers in {time.monotonic() - started:.1f} s")
+    return 0
+
+
 # ---- main ----------------------------------------------------------------
 
 def parser():
@@ -266,6 +354,15 @@ def parser():
     hard.add_argument("--kit", action="store_true",
                       help="read the cells from the kit's sg13g2_stdcell GDS under PDK_ROOT")
     hard.set_defaults(run=command_harden)
+
+    char = commands.add_parser("char", help="characterise cells in ngspice; write Liberty and Verilog")
+    char.add_argument("cells", nargs="*", help="cells (default: every cell of [library])")
+    char.add_argument("--corner", default=None, help="corners of the locked limits (default: all)")
+    char.add_argument("--kit", action="store_true",
+                      help="the kit's peers of signoff/kitpeers.toml; tables only, no views")
+    char.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    char.add_argument("--view-corner", default="typ", help="corner whose Liberty the Verilog view reads")
+    char.set_defaults(run=command_char)
 
     check = commands.add_parser("check", help=f"the hardening checker, then signoff's {CHECKS} on one cell")
     check.add_argument("cell")

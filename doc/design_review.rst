@@ -46,8 +46,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        characterisation and study.
      - One ngspice process per table row, rise and fall in one run, five
        bisection steps from a seeded bracket, study benches run once.
-     - Not yet run: characterisation (stage 4); the first CI run that holds
-       every step resets the budget from the times that .ci/run prints.
+     - For the two gates at both corners, ``asg char`` makes 228 ngspice runs
+       in 217.7 s held to 2 cores (the cells datasheet, Section 8). The flops'
+       runs are not yet made, and the first CI run that holds every step
+       resets the budget from the times that .ci/run prints.
    * - R3
      - high
      - signoff's logic check moves A while CLK is high, so a correct hdffg

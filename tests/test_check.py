@@ -30,7 +30,21 @@ def stand_in(tmp_path, monkeypatch, output, status=0):
     return argv
 
 
-def check(*options, root=ROOT):
+def project(tmp_path, gds=True, nmos_top=1200, pmos_bottom=2400):
+    """A project root with the locked limits, hard.yaml and, if asked, a
+    GDS of hai22_1 that the hardening checker reads."""
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "assuredgates.limits.toml", root / "signoff")
+    shutil.copy(ROOT / "hard.yaml", root)
+    if gds:
+        (root / "build" / "gds").mkdir(parents=True)
+        hard_layouts.plain(root / "build" / "gds" / "hai22_1.gds", nmos_top=nmos_top,
+                           pmos_bottom=pmos_bottom, name="hai22_1")
+    return root
+
+
+def check(root, *options):
     return main(["--root", str(root), "check", "hai22_1", *options])
 
 
@@ -45,7 +59,7 @@ def check(*options, root=ROOT):
 ])
 def test_refused_corners_never_call_signoff(tmp_path, monkeypatch, capsys, corner, message):
     argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
-    assert check("--corner", corner) == 2
+    assert check(project(tmp_path), "--corner", corner) == 2
     assert message in capsys.readouterr().err
     assert not argv.exists()
 
@@ -53,13 +67,13 @@ def test_refused_corners_never_call_signoff(tmp_path, monkeypatch, capsys, corne
 @pytest.mark.parametrize("corner", [["--corner", "typ,slow"], ["--corner", "slow,typ"], []])
 def test_whole_set_runs_drc_lvs_pex_logic(tmp_path, monkeypatch, corner):
     argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
-    assert check(*corner) == 0
+    assert check(project(tmp_path), *corner) == 0
     assert argv.read_text().splitlines() == CHECKS
 
 
 def test_missing_limits_fail(tmp_path, monkeypatch, capsys):
     argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PARTIAL\n")
-    assert check("--corner", "typ,slow", root=tmp_path) == 2
+    assert check(tmp_path, "--corner", "typ,slow") == 2
     assert "can't read the corners" in capsys.readouterr().err
     assert not argv.exists()
 
@@ -69,7 +83,7 @@ def test_missing_limits_fail(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("verdict, status", [("SIGNOFF PARTIAL", 0), ("SIGNOFF FAIL", 1)])
 def test_verdict_once_and_last(tmp_path, monkeypatch, capsys, verdict, status):
     stand_in(tmp_path, monkeypatch, f"drc  hai22_1  pass\n\n{verdict}\n\n", status)
-    assert check("--corner", "typ,slow") == status
+    assert check(project(tmp_path), "--corner", "typ,slow") == status
     lines = capsys.readouterr().out.splitlines()
     assert lines.count(verdict) == 1 and lines[-1] == verdict
     assert "drc  hai22_1  pass" in lines
@@ -77,7 +91,7 @@ def test_verdict_once_and_last(tmp_path, monkeypatch, capsys, verdict, status):
 
 def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert check("--corner", "typ,slow") == 1
+    assert check(project(tmp_path), "--corner", "typ,slow") == 1
     assert "can't run signoff" in capsys.readouterr().err
 
 
@@ -87,23 +101,16 @@ def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
 ])
 def test_no_verdict_fails(tmp_path, monkeypatch, capsys, output, message):
     stand_in(tmp_path, monkeypatch, output)
-    assert check() == 1
+    assert check(project(tmp_path)) == 1
     assert message in capsys.readouterr().err
 
 
 # ---- hardening checker first ---------------------------------------------
 
 def test_hardening_failure_fails_check_after_signoff(tmp_path, monkeypatch, capsys):
-    root = tmp_path / "project"
-    (root / "signoff").mkdir(parents=True)
-    shutil.copy(ROOT / "signoff" / "assuredgates.limits.toml", root / "signoff")
-    shutil.copy(ROOT / "hard.yaml", root)
-    (root / "build" / "gds").mkdir(parents=True)
-    hard_layouts.plain(root / "build" / "gds" / "hai22_1.gds", nmos_top=1551, pmos_bottom=2600,
-                       name="hai22_1")
-
+    root = project(tmp_path, nmos_top=1551, pmos_bottom=2600)
     argv = stand_in(tmp_path, monkeypatch, "SIGNOFF PASS\n")
-    assert check(root=root) == 1
+    assert check(root) == 1
     printed = capsys.readouterr()
     assert "tap distance 1.401 um over 1.40 um" in printed.err
     assert printed.out.rstrip().endswith("SIGNOFF PASS")
@@ -111,10 +118,6 @@ def test_hardening_failure_fails_check_after_signoff(tmp_path, monkeypatch, caps
 
 
 def test_unreadable_gds_fails_check(tmp_path, monkeypatch, capsys):
-    root = tmp_path / "project"
-    (root / "signoff").mkdir(parents=True)
-    shutil.copy(ROOT / "signoff" / "assuredgates.limits.toml", root / "signoff")
-    shutil.copy(ROOT / "hard.yaml", root)
     stand_in(tmp_path, monkeypatch, "SIGNOFF PASS\n")
-    assert check(root=root) == 1
+    assert check(project(tmp_path, gds=False)) == 1
     assert "GDS missing" in capsys.readouterr().err

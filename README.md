@@ -8,6 +8,10 @@ The cells are generated, not drawn by hand. Each starts as a SPICE schematic wri
 
 `asg check CELL` runs the hardening checker, then signoff's drc, lvs, pex and logic checks on one cell through signoff/cell.toml, and prints signoff's verdict once, as its last line. It exits non-zero when either fails. Since signoff always runs every corner of the locked limits in signoff/assuredgates.limits.toml, `--corner` accepts only that whole set, in any order (today `typ,slow`), and runs it. A subset such as `--corner slow` or an unknown corner is refused with exit 2 before signoff starts. Without `--corner` the whole set runs.
 
+`asg char` extracts every cell with `signoff extract`, characterises the extracted netlist in ngspice at each locked corner, and writes one Liberty library per corner to build/lib (assuredgates_typ_1p20V_25C.lib, assuredgates_slow_1p08V_125C.lib) and a Verilog view with a specify block for each cell to build/verilog. Each ngspice run has its own folder and one thread, and `--workers` (default: nproc) sets how many run side by side. A failed run, a missing waveform or an edge that never crosses stops the command with the cell, arc and corner named, and then no Liberty is written. `asg char --kit` characterises the kit's peers of signoff/kitpeers.toml, extracted from the kit's own layout, and `python3 -m assuredgates.char.compare` prints the comparison of the cells datasheet.
+
+Liberty is written and read with liberty-parser from PyPI, which parses Liberty and writes it back from the same group and attribute objects, reads the kit's own libraries unchanged, and is pure Python. Its serializer needed care in three places, each with a comment in assuredgates/views/liberty.py: table rows are formatted to six significant digits, index lines are kept on one line, and the banner is added as text.
+
 ## Setting up and running
 
 On a fresh machine, from the project's root, these two commands install what is missing and run the main job (build every cell, then sign off the library):
@@ -15,13 +19,13 @@ On a fresh machine, from the project's root, these two commands install what is 
     bash .ci/setup
     make signoff
 
-`.ci/setup` installs from Debian's packages only a tool that is missing, then the package with `python3 -m pip install -e '.[test]'`. `make cells` builds the cells alone, into build/, with each LEF in build/lef. The committed lef/ must equal it, which signoff's `rebuilt` check judges, so copy build/lef/*.lef to lef/ after a change to the generator.
+`.ci/setup` installs from Debian's packages only a tool that is missing, then the package with `python3 -m pip install -e '.[test]'`. `make cells` builds the cells alone, into build/, with each LEF in build/lef, and `make char` their Liberty and Verilog views into build/lib and build/verilog. The committed lef/, lib/ and verilog/ must equal them, which signoff's `rebuilt` check judges, so copy the built files over the committed ones after a change to the generator or the characterisation.
 
 ## Tests
 
     python3 -m pytest -q tests
 
-`make test` runs the same command. `.ci/run` is CI: it sets up, builds both cells, runs the tests and a whole `signoff run`, then prints signoff/pending and each step's wall time.
+`make test` runs the same command. The tests of test_char_hand.py read build/extracted, so they run after `make char`. `.ci/run` is CI: it sets up, builds both cells, characterises them, runs the tests and a whole `signoff run`, then prints signoff/pending and each step's wall time.
 
 ## Tools
 
