@@ -50,26 +50,21 @@ class Expression:
         self.position += 1
         return token
 
-    def disjunction(self):
-        terms = [self.conjunction()]
-        while self.peek() in ("|", "+"):
+    def binary(self, operators, kind, operand):
+        terms = [operand()]
+        while self.peek() in operators:
             self.take()
-            terms.append(self.conjunction())
-        return ("or", terms) if len(terms) > 1 else terms[0]
+            terms.append(operand())
+        return (kind, terms) if len(terms) > 1 else terms[0]
+
+    def disjunction(self):
+        return self.binary(("|", "+"), "or", self.conjunction)
 
     def conjunction(self):
-        terms = [self.exclusive()]
-        while self.peek() in ("&", "*"):
-            self.take()
-            terms.append(self.exclusive())
-        return ("and", terms) if len(terms) > 1 else terms[0]
+        return self.binary(("&", "*"), "and", self.exclusive)
 
     def exclusive(self):
-        terms = [self.unary()]
-        while self.peek() == "^":
-            self.take()
-            terms.append(self.unary())
-        return ("xor", terms) if len(terms) > 1 else terms[0]
+        return self.binary(("^",), "xor", self.unary)
 
     def unary(self):
         token = self.take()

@@ -47,36 +47,30 @@ def leakage(pins, base, per_high, factor):
 
 # ---- cells ---------------------------------------------------------------
 
-def hnor4_1(corner=TYP):
+def gate(name, area, function, pins, capacitance, skew, power, leak, corner):
     factor = SLOW_FACTOR if corner["name"] == "slow" else 1.0
-    pins = ["A", "B", "C", "D"]
+    rise, fall = capacitance
     return {
-        "cell": "hnor4_1", "area": 10.8864, "corner": dict(corner),
-        "output": "Y", "function": "!(A+B+C+D)",
+        "cell": name, "area": area, "corner": dict(corner),
+        "output": "Y", "function": function,
         "index_1": list(INDEX_1), "index_2": list(INDEX_2),
-        "inputs": {pin: {"rise_capacitance": 0.00297 + 0.00004 * number,
-                         "fall_capacitance": 0.00311 + 0.00003 * number}
+        "inputs": {pin: {"rise_capacitance": rise[0] + rise[1] * number,
+                         "fall_capacitance": fall[0] + fall[1] * number}
                    for number, pin in enumerate(pins)},
-        "arcs": [arc(pin, 0.006 * number, 9.6, 4.1, factor)
+        "arcs": [arc(pin, skew * number, power[0], power[1], factor)
                  for number, pin in enumerate(pins)],
-        "leakage": leakage(pins, 61.7, 23.9, factor),
+        "leakage": leakage(pins, leak[0], leak[1], factor),
     }
+
+
+def hnor4_1(corner=TYP):
+    return gate("hnor4_1", 10.8864, "!(A+B+C+D)", ["A", "B", "C", "D"],
+                ((0.00297, 0.00004), (0.00311, 0.00003)), 0.006, (9.6, 4.1), (61.7, 23.9), corner)
 
 
 def hai22_1(corner=TYP):
-    factor = SLOW_FACTOR if corner["name"] == "slow" else 1.0
-    pins = ["A1", "A2", "B1", "B2"]
-    return {
-        "cell": "hai22_1", "area": 12.7008, "corner": dict(corner),
-        "output": "Y", "function": "!((A1*A2)+(B1*B2))",
-        "index_1": list(INDEX_1), "index_2": list(INDEX_2),
-        "inputs": {pin: {"rise_capacitance": 0.00308 - 0.00002 * number,
-                         "fall_capacitance": 0.00312 + 0.00001 * number}
-                   for number, pin in enumerate(pins)},
-        "arcs": [arc(pin, 0.004 * number, 7.9, 5.2, factor)
-                 for number, pin in enumerate(pins)],
-        "leakage": leakage(pins, 86.7, 31.2, factor),
-    }
+    return gate("hai22_1", 12.7008, "!((A1*A2)+(B1*B2))", ["A1", "A2", "B1", "B2"],
+                ((0.00308, -0.00002), (0.00312, 0.00001)), 0.004, (7.9, 5.2), (86.7, 31.2), corner)
 
 
 def corner_results(corner=TYP):
