@@ -38,6 +38,21 @@ def command_place(args):
         hard = rules.read_rules(args.rules)
         tech = template.tech()
 
+        # A flop is placed by the stages of its source (the architecture,
+        # Section 4.1); routing by stage is not written yet.
+        stage_file = root / "cells" / f"{args.cell}.yaml"
+        if stage_file.is_file():
+            from .place.stages import place_stages
+            placement = place_stages(cell, tech, hard, stage_file)
+            report.parent.mkdir(parents=True, exist_ok=True)
+            report.write_text(json.dumps({"cell": cell.name, "sites": placement.sites,
+                                          "width_um": placement.width / 1000,
+                                          "placement": placement.stats,
+                                          "versions": versions.installed()},
+                                         indent=2, sort_keys=True) + "\n")
+            raise RouteError(f"placed by stages in {placement.sites} sites ({report}); "
+                             f"routing by stage with poly jumpers is not written yet")
+
         # placement, then routing; a placement that won't route is excluded
         excluded, attempts, minimum, narrowest = [], [], 1, None
         for attempt in range(args.tries):

@@ -73,8 +73,9 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The flops use clocked inverters between stages; the spacing is a
        straight-line distance across rows, between pairs named in
        hard.yaml.
-     - Not yet run: the flop issues, measured by the hardening checker
-       (stage 2) as spec row storage_spacing.
+     - hdffg uses clocked inverters only; its placement report gives the
+       nearest storage pair, mb and s, 2.72 um apart. The checker measures
+       it once hdffg is drawn (the next flop issue).
    * - R6
      - high
      - Four full block flows on 2 cores take up to 36 minutes against 14 in
@@ -167,21 +168,28 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        storage pair fall short at stage boundaries.
      - The NMOS top and PMOS bottom edges are fixed once a cell and passed
        to every stage.
-     - Not yet run: the hdffg issue (stage placement).
+     - ``asg place hdffg`` places every stage at 0.49 and 3.30 um, the
+       edges set from hdffg's widest fingers (the cells datasheet,
+       Section 10). Its routing and drawing are not written yet, so no
+       DRC of the joined rows has run.
    * - T2
      - high
      - A free stage order lets the clock nets cross the output stage, and
        hdffg's routing is UNSAT.
      - The stage order is fixed in cells/CELL.yaml; the second model
        chooses only flips and shared diffusion.
-     - Not yet run: the hdffg issue.
+     - cells/hdffg.yaml fixes master, clock gate, slave; tests/test_stages.py
+       shows the join taking the flip that shares. Whether the clock nets
+       route is not yet run.
    * - T3
      - high
      - A routing split found only after a whole-model time-out costs at
        least 17 CPU minutes a flop.
      - The split is fixed in the cell's source, every limit is fatal, and
        no whole-model probe runs in CI.
-     - Not yet run: the hdffg issue, timed by .ci/run.
+     - Placement: the stages of cells/hdffg.yaml each proved optimal, 56 s
+       on one worker (the cells datasheet, Table 9). Routing by stage is
+       not yet written.
    * - T4
      - medium
      - An access count that looks only at the via's Metal2 passes a

@@ -152,8 +152,11 @@ def chain_order(fingers):
 
 # ---- model ---------------------------------------------------------------
 
-def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=()):
+def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None):
+    """The narrowest placement, proved optimal. rows, if given, fixes the
+    NMOS bottom and PMOS top edges (nm), as a staged flop passes them."""
     fingers = fold(cell, tech, rules)
+    fixed_rows = rows
     rows = {"p": [f for f in fingers if f.kind == "p"],
             "n": [f for f in fingers if f.kind == "n"]}
     if not rows["p"] or not rows["n"]:
@@ -272,6 +275,9 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     n_bottom = model.NewIntVar(limits["n_bottom_min"] // unit, frame.HEIGHT // unit, "n_bottom")
     p_top = model.NewIntVar(0, limits["p_top_max"] // unit, "p_top")
     model.Add(n_bottom + wide_n // unit <= limits["n_top_max"] // unit)
+    if fixed_rows is not None:
+        model.Add(n_bottom == fixed_rows[0] // unit)
+        model.Add(p_top == fixed_rows[1] // unit)
 
     # hardening: n-p spacing
     model.Add((p_top - wide_p // unit) - (n_bottom + wide_n // unit) >= rules.np_spacing // unit)

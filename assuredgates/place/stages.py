@@ -1,0 +1,358 @@
+# ------------------------------------------------------------------------
+# stages.py   a flop placed stage by stage, then joined
+# ------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+from ortools.sat.python import cp_model
+
+from .. import template as frame
+from ..netlist import SUPPLY_NETS, Cell
+from ..solve import solve
+from .model import (CONFLICT_LIMIT, GRID, Placement, PlaceError, diffusion_lengths, fold,
+                    place, row_limits)
+
+STAGE_KEYS = ("stages", "storage_pairs")
+
+
+# ---- stage file ----------------------------------------------------------
+
+@dataclass
+class Stage:
+    name:    str
+    devices: list
+
+
+def read_stages(path, cell):
+    """Stages in order and the storage pairs of cells/CELL.yaml, checked
+    against the schematic."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise PlaceError(f"{cell.name}: stage file unreadable: {error}")
+    except yaml.YAMLError as error:
+        raise PlaceError(f"{path}: not readable YAML: {error}")
+    if not isinstance(data, dict):
+        raise PlaceError(f"{path}: expected a mapping of {' and '.join(STAGE_KEYS)}")
+    unknown = sorted(set(data) - set(STAGE_KEYS))
+    if unknown:
+        raise PlaceError(f"{path}: unknown key '{unknown[0]}'")
+
+    # stages
+    entries = data.get("stages")
+    if not isinstance(entries, list) or len(entries) < 2:
+        raise PlaceError(f"{path}: stages must list two stages or more")
+    known = {device.name for device in cell.devices}
+    seen, stages = {}, []
+    for entry in entries:
+        if not (isinstance(entry, dict) and isinstance(entry.get("name"), str)
+                and isinstance(entry.get("devices"), list)):
+            raise PlaceError(f"{path}: a stage needs a name and a list of devices")
+        for device in entry["devices"]:
+            if device not in known:
+                raise PlaceError(f"{path}: stage {entry['name']} names {device}, "
+                                 f"which is no device of {cell.name}")
+            if device in seen:
+                raise PlaceError(f"{path}: {device} is named twice, "
+                                 f"in stages {seen[device]} and {entry['name']}")
+            seen[device] = entry["name"]
+        stages.append(Stage(entry["name"], list(entry["devices"])))
+    missing = sorted(known - set(seen))
+    if missing:
+        raise PlaceError(f"{path}: {missing[0]} is in no stage")
+
+    # storage pairs
+    nets = set(cell.nets())
+    diffusion = {net for device in cell.devices for net in (device.drain, device.source)}
+    pairs = []
+    for pair in data.get("storage_pairs") or []:
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, str) for n in pair)):
+            raise PlaceError(f"{path}: storage pair {pair!r} is not two net names")
+        for net in pair:
+            if net not in nets:
+                raise PlaceError(f"{path}: storage pair names {net}, which is no net of {cell.name}")
+            if net not in diffusion or net in SUPPLY_NETS:
+                raise PlaceError(f"{path}: storage net {net} has no drain diffusion")
+        pairs.append(tuple(pair))
+    return stages, pairs
+
+
+def stage_cell(cell, stage):
+    """A stage as a cell of its own, whose ports are every net it shares."""
+    devices = [device for device in cell.devices if device.name in stage.devices]
+    inside = {net for device in devices for net in (device.drain, device.gate, device.source)}
+    outside = {net for device in cell.devices if device.name not in stage.devices
+               for net in (device.drain, device.gate, device.source)}
+    ports = sorted((inside & outside) | (inside & set(cell.ports)))
+    return Cell(f"{cell.name}.{stage.name}", ports, devices)
+
+
+# ---- rows of the cell ----------------------------------------------------
+
+def cell_rows(cell, tech, rules):
+    """NMOS bottom and PMOS top edges from the cell's widest fingers, as
+    the gate model's objective sets them: least row gap, then the NMOS
+    inner edge lowest (review finding T1)."""
+    fingers = fold(cell, tech, rules)
+    wide_n = max(f.width for f in fingers if f.kind == "n")
+    wide_p = max(f.width for f in fingers if f.kind == "p")
+    limits = row_limits(tech, rules)
+    best = None
+    for n_bottom in range(limits["n_bottom_min"], limits["n_top_max"] - wide_n + 1, GRID):
+        n_top = n_bottom + wide_n
+        if n_top > frame.TAP_INSET + rules.tap_distance:
+            break
+        for p_top in range(limits["p_top_max"], wide_p - 1, -GRID):
+            p_bottom = p_top - wide_p
+            if p_bottom < frame.HEIGHT - frame.TAP_INSET - rules.tap_distance:
+                break
+            gap = p_bottom - n_top
+            if gap < rules.np_spacing:
+                break
+            key = (gap, n_top)
+            if best is None or key < best[0]:
+                best = (key, n_bottom, p_top)
+    if best is None:
+        raise PlaceError(f"{cell.name}: no row edges hold np_spacing and tap_distance "
+                         f"for NMOS {wide_n} nm and PMOS {wide_p} nm")
+    return best[1], best[2]
+
+
+# ---- one stage, either way round -----------------------------------------
+
+@dataclass
+class Oriented:
+    stage:    str
+    flipped:  bool
+    columns:  list               # {"x", "p", "n"}, x from the first gate's left edge
+    merged:   dict
+    contacted: dict
+    span:     int                # last gate's left edge
+    regions:  list               # (kind, net, x0, x1) from the first gate's left edge
+    widest:   dict               # kind -> widest finger
+
+
+def orient(name, placement, regions, tech, flipped):
+    first = placement.columns[0]["x"]
+    span = placement.columns[-1]["x"] - first
+    gate = tech.gate_length
+    if not flipped:
+        columns = [dict(column, x=column["x"] - first) for column in placement.columns]
+        shifted = [(kind, net, x0 - first, x1 - first) for kind, net, x0, x1, _ in regions]
+        return Oriented(name, False, columns, placement.merged, placement.contacted, span, shifted,
+                        widest(placement))
+
+    # Mirror: the last gate comes first, and every finger turns round.
+    columns = []
+    for column in reversed(placement.columns):
+        mirrored = {"x": span - (column["x"] - first), "p": None, "n": None}
+        for kind in ("p", "n"):
+            if column[kind] is not None:
+                mirrored[kind] = {"finger": column[kind]["finger"], "flip": not column[kind]["flip"]}
+        columns.append(mirrored)
+    mirrored_regions = [(kind, net, span + gate - (x1 - first), span + gate - (x0 - first))
+                        for kind, net, x0, x1, _ in regions]
+    return Oriented(name, True, columns,
+                    {kind: list(reversed(flags)) for kind, flags in placement.merged.items()},
+                    {kind: list(reversed(flags)) for kind, flags in placement.contacted.items()},
+                    span, mirrored_regions, widest(placement))
+
+
+def widest(placement):
+    result = {}
+    for finger in placement.fingers.values():
+        result[finger.kind] = max(result.get(finger.kind, 0), finger.width)
+    return result
+
+
+def edge(oriented, fingers, kind, right):
+    """Index, x and facing net of the outermost column of a row at one side."""
+    order = range(len(oriented.columns) - 1, -1, -1) if right else range(len(oriented.columns))
+    for index in order:
+        entry = oriented.columns[index][kind]
+        if entry is not None:
+            finger = fingers[entry["finger"]]
+            left, right_net = (finger.drain, finger.source) if entry["flip"] else (finger.source, finger.drain)
+            return index, oriented.columns[index]["x"], right_net if right else left
+    return None
+
+
+# ---- joining the stages --------------------------------------------------
+
+def least_gap(first_kind, second_kind, rows, first_widest, second_widest, spacing):
+    """Least horizontal gap between two storage diffusions that keeps them
+    spacing apart, with the rows fixed; None when the rows alone do."""
+    if first_kind == second_kind:
+        return spacing
+    n_widest = first_widest if first_kind == "n" else second_widest
+    p_widest = second_widest if first_kind == "n" else first_widest
+    rise = (rows[1] - p_widest) - (rows[0] + n_widest)
+    if rise >= spacing:
+        return None
+    return math.ceil(math.sqrt(spacing * spacing - rise * rise) / GRID) * GRID
+
+
+def fixed_storage(oriented, pairs, rows, spacing):
+    """Pairs held within one stage, which no join can move apart."""
+    for first, second in pairs:
+        for kind_a, net_a, a0, a1 in oriented.regions:
+            for kind_b, net_b, b0, b1 in oriented.regions:
+                if (net_a, net_b) != (first, second):
+                    continue
+                need = least_gap(kind_a, kind_b, rows, oriented.widest[kind_a],
+                                 oriented.widest[kind_b], spacing)
+                if need is not None and max(b0 - a1, a0 - b1) < need:
+                    raise PlaceError(f"stage {oriented.stage}: storage nets {first} and {second} "
+                                     f"lie closer than storage_spacing_um within the stage")
+
+
+def join(options, fingers, tech, rows, pairs, spacing, conflict_limit=CONFLICT_LIMIT):
+    """Flips of the stages in their fixed order, and the diffusion shared at
+    their boundaries: the narrowest cell, with storage pairs apart."""
+    contacted, uncontacted, broken, contact_end = diffusion_lengths(tech)
+    gate, unit = tech.gate_length, GRID
+    count = len(options)
+    model = cp_model.CpModel()
+    limit = sum(option[0].span + gate + broken for option in options) // unit + 100
+
+    positions = [model.NewIntVar(0, limit, f"x_{option[0].stage}") for option in options]
+    flips = [model.NewBoolVar(f"flip_{option[0].stage}") for option in options]
+
+    def orientation(index, flipped):
+        return flips[index] if flipped else flips[index].Not()
+
+    def both(first, a, second, b):
+        literal = model.NewBoolVar(f"o_{first}{a}_{second}{b}")
+        model.AddBoolAnd([orientation(first, a), orientation(second, b)]).OnlyEnforceIf(literal)
+        model.AddBoolOr([orientation(first, a).Not(), orientation(second, b).Not(), literal])
+        return literal
+
+    # boundaries: poly spacing, and per row shared or broken diffusion
+    merges = {}
+    for index in range(count - 1):
+        model.Add(positions[index + 1] - positions[index]
+                  >= (options[index][0].span + gate + uncontacted) // unit)
+        for kind in ("n", "p"):
+            merge = model.NewBoolVar(f"merge_{index}_{kind}")
+            merges[index, kind] = merge
+            for a in (0, 1):
+                for b in (0, 1):
+                    literal = both(index, a, index + 1, b)
+                    left = edge(options[index][a], fingers, kind, right=True)
+                    right = edge(options[index + 1][b], fingers, kind, right=False)
+                    if left is None or right is None:
+                        model.AddImplication(literal, merge.Not())
+                        continue
+                    shareable = (left[0] == len(options[index][a].columns) - 1 and right[0] == 0
+                                 and left[2] == right[2])
+                    if not shareable:
+                        model.AddImplication(literal, merge.Not())
+                    model.Add(positions[index + 1] + right[1] // unit - positions[index] - left[1] // unit
+                              >= (gate + broken) // unit - ((broken - contacted) // unit) * merge
+                              ).OnlyEnforceIf(literal)
+
+    # storage pairs between stages
+    for first in range(count):
+        for second in range(first + 1, count):
+            for a in (0, 1):
+                for b in (0, 1):
+                    literal = None
+                    one, other = options[first][a], options[second][b]
+                    for net_a, net_b in pairs:
+                        for kind_a, name_a, a0, a1 in one.regions:
+                            for kind_b, name_b, b0, b1 in other.regions:
+                                if {name_a, name_b} != {net_a, net_b}:
+                                    continue
+                                need = least_gap(kind_a, kind_b, rows, one.widest[kind_a],
+                                                 other.widest[kind_b], spacing)
+                                if need is None:
+                                    continue
+                                if literal is None:
+                                    literal = both(first, a, second, b)
+                                model.Add(positions[second] + b0 // unit - positions[first] - a1 // unit
+                                          >= need // unit).OnlyEnforceIf(literal)
+
+    # cell edges and width in sites
+    model.Add(positions[0] >= (frame.SIDE_ACTIV + contact_end) // unit)
+    sites = model.NewIntVar(1, limit * unit // frame.SITE + 2, "sites")
+    model.Add(sites * (frame.SITE // unit) >= positions[-1] + options[-1][0].span // unit
+              + (gate + contact_end + frame.SIDE_ACTIV) // unit)
+
+    # Narrowest first, then every stage as far left as it goes, which
+    # makes the result one placement of many equal ones.
+    model.Minimize(sites * (limit * count + 1) + sum(positions))
+    solver, status, stats = solve(model, conflict_limit)
+    if status == cp_model.INFEASIBLE:
+        raise PlaceError("join: no flips and boundaries hold storage_spacing_um")
+    if status != cp_model.OPTIMAL:
+        raise PlaceError(f"join: not proved optimal within {conflict_limit} conflicts "
+                         f"(status {solver.StatusName(status)})")
+    chosen = [bool(solver.Value(flip)) for flip in flips]
+    shared = {key: bool(solver.Value(value)) for key, value in merges.items()}
+    return ([solver.Value(position) * unit for position in positions], chosen, shared,
+            solver.Value(sites), stats)
+
+
+# ---- the flop ------------------------------------------------------------
+
+def storage_report(options, positions, flips, pairs, rows):
+    """Least straight-line distance of each storage pair, as placed (um)."""
+    boxes = []
+    for option, position, flipped in zip(options, positions, flips):
+        chosen = option[flipped]
+        for kind, net, x0, x1 in chosen.regions:
+            width = chosen.widest[kind]
+            y0, y1 = (rows[0], rows[0] + width) if kind == "n" else (rows[1] - width, rows[1])
+            boxes.append((net, position + x0, y0, position + x1, y1))
+    report = {}
+    for first, second in pairs:
+        distances = [math.hypot(max(b[1] - a[3], a[1] - b[3], 0), max(b[2] - a[4], a[2] - b[4], 0))
+                     for a in boxes if a[0] == first for b in boxes if b[0] == second]
+        report[f"{first}-{second}"] = round(min(distances) / 1000, 3) if distances else None
+    return report
+
+
+def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
+    """Each stage proved optimal at the cell's row edges, then joined."""
+    from ..layout import devices
+
+    stages, pairs = read_stages(stage_file, cell)
+    rows = cell_rows(cell, tech, rules)
+
+    # each stage alone
+    options, fingers, stats = [], {}, {"rows_nm": list(rows), "stages": {}}
+    for stage in stages:
+        placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows)
+        placement.stats.pop("signature", None)
+        stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
+        regions = devices(placement, tech).regions
+        pair = (orient(stage.name, placement, regions, tech, False),
+                orient(stage.name, placement, regions, tech, True))
+        fixed_storage(pair[0], pairs, rows, rules.storage_spacing)
+        options.append(pair)
+        fingers.update(placement.fingers)
+
+    # flips and boundaries
+    positions, flips, shared, sites, stats["join"] = join(
+        options, fingers, tech, rows, pairs, rules.storage_spacing, conflict_limit)
+
+    # one placement of the whole cell
+    columns, merged, contacted = [], {"n": [], "p": []}, {"n": [], "p": []}
+    for index, (position, flipped) in enumerate(zip(positions, flips)):
+        chosen = options[index][flipped]
+        columns += [dict(column, x=position + column["x"]) for column in chosen.columns]
+        for kind in ("n", "p"):
+            merged[kind] += chosen.merged[kind]
+            contacted[kind] += chosen.contacted[kind]
+            if index < len(positions) - 1:
+                merged[kind].append(shared[index, kind])
+                contacted[kind].append(True)
+    stats["storage_spacing_um"] = storage_report(options, positions, flips, pairs, rows)
+    stats["order"] = [stage.name for stage in stages]
+    stats["flipped"] = [stage.name for stage, flipped in zip(stages, flips) if flipped]
+    return Placement(cell.name, sites * frame.SITE, sites, rows[0], rows[1], columns,
+                     merged, contacted, fingers, stats)

@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------
+# test_stages.py   the stage file and the model that joins stages
+# ------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from assuredgates import netlist, template
+from assuredgates.place.model import Finger, PlaceError
+from assuredgates.place.stages import Oriented, fixed_storage, join, least_gap, read_stages
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = (490, 3300)          # NMOS bottom and PMOS top, nm
+WIDE = {"n": 420, "p": 420}
+
+
+def hdffg():
+    return netlist.read_cell(ROOT / "cells" / "hdffg.spice", "hdffg")
+
+
+# ---- stage file ----------------------------------------------------------
+
+def stage_file(tmp_path, change):
+    text = (ROOT / "cells" / "hdffg.yaml").read_text()
+    path = tmp_path / "hdffg.yaml"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("XMN_G0, XMN_G1", "XMN_G0, XMN_M0, XMN_G1"), "XMN_M0 is named twice"),
+    (lambda t: t.replace("XMN_G0, XMN_G1", "XMN_G1"),                 "XMN_G0 is in no stage"),
+    (lambda t: t.replace("XMN_G0, XMN_G1", "XMN_G0, XMN_G9, XMN_G1"), "names XMN_G9, which is no device"),
+    (lambda t: t.replace("[m,  s]", "[m,  nokit]"),                   "names nokit, which is no net"),
+    (lambda t: t.replace("[m,  s]", "[m,  CLK]"),                     "storage net CLK has no drain"),
+    (lambda t: t + "order: [slave]\n",                                "unknown key 'order'"),
+    (lambda t: t.replace("stages:", "stages: [\n"),                   "not readable YAML"),
+])
+def test_bad_stage_file_fails(tmp_path, change, message):
+    with pytest.raises(PlaceError, match=message):
+        read_stages(stage_file(tmp_path, change), hdffg())
+
+
+def test_committed_stage_file_reads():
+    stages, pairs = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
+    assert [stage.name for stage in stages] == ["master", "clock", "slave"]
+    assert ("m", "s") in pairs
+
+
+# ---- storage spacing -----------------------------------------------------
+
+def test_least_gap_across_rows_by_hand():
+    # NMOS top 910, PMOS bottom 2880: 1970 apart, more than 1500.
+    assert least_gap("n", "p", ROWS, 420, 420, 1500) is None
+    # With a 2.0 um rule: sqrt(2000^2 - 1970^2) = 345.1, up to 350 on the grid.
+    assert least_gap("n", "p", ROWS, 420, 420, 2000) == 350
+    assert least_gap("p", "p", ROWS, 420, 420, 1500) == 1500
+
+
+def single(name, net, fingers, right_net="VSS"):
+    """A stage of one NMOS finger whose left diffusion is net."""
+    fingers[name] = Finger(name, name, "n", right_net, "g", net, 420)
+    column = {"x": 0, "n": {"finger": name, "flip": False}, "p": None}
+    option = Oriented(name, False, [column], {"n": [], "p": []}, {"n": [], "p": []}, 0,
+                      [("n", net, -300, 0), ("n", right_net, 130, 430)], dict(WIDE))
+    return (option, option)
+
+
+@pytest.mark.parametrize("gap, fails", [(1495, True), (1500, False)])
+def test_storage_pair_within_a_stage(gap, fails):
+    option = Oriented("master", False, [], {"n": [], "p": []}, {"n": [], "p": []}, 0,
+                      [("n", "m", 0, 300), ("n", "s", 300 + gap, 600 + gap)], dict(WIDE))
+    if fails:
+        with pytest.raises(PlaceError, match="stage master: storage nets m and s"):
+            fixed_storage(option, [("m", "s")], ROWS, 1500)
+    else:
+        fixed_storage(option, [("m", "s")], ROWS, 1500)
+
+
+def test_join_holds_a_storage_pair_at_the_limit():
+    fingers = {}
+    options = [single("first", "m", fingers), single("second", "s", fingers)]
+    positions, _, _, _, _ = join(options, fingers, template.tech(), ROWS, [("m", "s")], 1500)
+    # s starts 300 left of the second gate, m ends at the first gate
+    assert (positions[1] - 300) - positions[0] == 1500
+
+
+# ---- flips ---------------------------------------------------------------
+
+def two_columns(name, fingers, left_net, right_net):
+    """A stage of two NMOS fingers, shareable at left_net or right_net."""
+    fingers[f"{name}.a"] = Finger(f"{name}.a", name, "n", "x", "g", left_net, 420)
+    fingers[f"{name}.b"] = Finger(f"{name}.b", name, "n", right_net, "g", "x", 420)
+    plain = Oriented(name, False, [
+        {"x": 0,   "n": {"finger": f"{name}.a", "flip": False}, "p": None},
+        {"x": 430, "n": {"finger": f"{name}.b", "flip": False}, "p": None}],
+        {"n": [True], "p": []}, {"n": [True], "p": []}, 430, [], dict(WIDE))
+    mirrored = Oriented(name, True, [
+        {"x": 0,   "n": {"finger": f"{name}.b", "flip": True}, "p": None},
+        {"x": 430, "n": {"finger": f"{name}.a", "flip": True}, "p": None}],
+        {"n": [True], "p": []}, {"n": [True], "p": []}, 430, [], dict(WIDE))
+    return (plain, mirrored)
+
+
+@pytest.mark.parametrize("left, right, flipped", [("VSS", "Q", False), ("Q", "VSS", True)])
+def test_join_takes_the_flip_that_shares(left, right, flipped):
+    fingers = {}
+    # The first stage ends in VSS only unflipped; the second faces it with
+    # VSS unflipped or flipped, as the case gives.
+    first = two_columns("first", fingers, "Z", "VSS")
+    second = two_columns("second", fingers, left, right)
+    _, flips, shared, _, _ = join([first, second], fingers, template.tech(), ROWS, [], 1500)
+    assert flips == [False, flipped]
+    assert shared[0, "n"]
