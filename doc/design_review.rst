@@ -179,8 +179,9 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The stage order is fixed in cells/CELL.yaml; the second model
        chooses only flips and shared diffusion.
      - cells/hdffg.yaml fixes master, clock gate, slave; tests/test_stages.py
-       shows the join taking the flip that shares. Whether the clock nets
-       route is not yet run.
+       shows the join taking the flip that shares. Routed whole, that
+       placement is proved unroutable (the cells datasheet, Section 10);
+       routing by stage is not yet written.
    * - T3
      - high
      - A routing split found only after a whole-model time-out costs at
