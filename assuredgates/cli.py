@@ -38,11 +38,13 @@ def command_place(args):
         hard = rules.read_rules(args.rules)
         tech = template.tech()
 
-        # A flop is placed by the stages of its source (the architecture,
-        # Section 4.1); routing by stage is not written yet.
+        # A flop is placed and routed by the stages of its source (the
+        # architecture, Section 4.1), with no second try: every limit is fatal.
         stage_file = root / "cells" / f"{args.cell}.yaml"
+        attempts = []
         if stage_file.is_file():
-            from .place.stages import place_stages
+            from .place.stages import place_stages, windows
+            from .route.model import route_stages
             placement = place_stages(cell, tech, hard, stage_file)
             report.parent.mkdir(parents=True, exist_ok=True)
             report.write_text(json.dumps({"cell": cell.name, "sites": placement.sites,
@@ -50,28 +52,30 @@ def command_place(args):
                                           "placement": placement.stats,
                                           "versions": versions.installed()},
                                          indent=2, sort_keys=True) + "\n")
-            raise RouteError(f"placed by stages in {placement.sites} sites ({report}); "
-                             f"routing by stage with poly jumpers is not written yet")
+            geometry = device_geometry(placement, tech)
+            routing = route_stages(cell, geometry, tech, windows(placement, tech),
+                                   placement.stats["routing"], row_pitch=args.row_pitch)
 
         # placement, then routing; a placement that won't route is excluded
-        excluded, attempts, minimum, narrowest = [], [], 1, None
-        for attempt in range(args.tries):
-            # After half the tries, widen by a site.
-            if attempt == args.tries // 2 and attempt:
-                minimum = narrowest + 1
-            placement = place(cell, tech, hard, excluded=excluded, min_sites=minimum)
-            narrowest = narrowest or placement.sites
-            geometry = device_geometry(placement, tech)
-            try:
-                routing = route(cell, geometry, tech, row_pitch=args.row_pitch)
-                break
-            except RouteError as error:
-                if "infeasible" not in str(error):
-                    raise
-                attempts.append(str(error))
-                excluded.append(placement.stats.pop("signature"))
         else:
-            raise RouteError(f"no routable placement in {args.tries} tries; last: {attempts[-1]}")
+            excluded, minimum, narrowest = [], 1, None
+            for attempt in range(args.tries):
+                # After half the tries, widen by a site.
+                if attempt == args.tries // 2 and attempt:
+                    minimum = narrowest + 1
+                placement = place(cell, tech, hard, excluded=excluded, min_sites=minimum)
+                narrowest = narrowest or placement.sites
+                geometry = device_geometry(placement, tech)
+                try:
+                    routing = route(cell, geometry, tech, row_pitch=args.row_pitch)
+                    break
+                except RouteError as error:
+                    if "infeasible" not in str(error):
+                        raise
+                    attempts.append(str(error))
+                    excluded.append(placement.stats.pop("signature"))
+            else:
+                raise RouteError(f"no routable placement in {args.tries} tries; last: {attempts[-1]}")
         placement.stats.pop("signature", None)
 
         # drawing
@@ -95,6 +99,9 @@ def command_place(args):
     }
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
+    if "stages" in placement.stats:
+        print(f"asg place: {cell.name}: {placement.sites} sites, placed and routed by stages -> {gds}")
+        return 0
     print(f"asg place: {cell.name}: {placement.sites} sites, "
           f"placement {placement.stats['variables']} variables {placement.stats['constraints']} constraints "
           f"{placement.stats['cpu_s']} s, routing {routing.stats['booleans']} Booleans "

@@ -24,6 +24,11 @@ class Gate:
     x:      int                   # centre of the poly
     box:    tuple                 # the straight gate, one rectangle
     kinds:  str                   # "pn", "p" or "n"
+    split:  bool = False          # cut in the channel from the other row's gate
+    channel: tuple = (0, 0)       # nearest diffusion edges below and above its heads
+
+    def key(self):
+        return f"{self.slot}{self.kinds}" if self.split else f"{self.slot}"
 
 
 @dataclass
@@ -104,15 +109,45 @@ def devices(placement, tech):
     p_bottom = min(placement.pmos_top - f.width for f in placement.fingers.values() if f.kind == "p")
     for slot, column in enumerate(placement.columns):
         present = [k for k in ("p", "n") if column[k] is not None]
-        net = placement.fingers[column[present[0]]["finger"]].gate
+        nets = {k: placement.fingers[column[k]["finger"]].gate for k in present}
         x = column["x"]
+        channel = local_channel(placement, slot, n_top, p_bottom)
         low = placement.nmos_bottom - tech.poly_endcap if "n" in present else n_top + tech.poly_to_activ
         high = placement.pmos_top + tech.poly_endcap if "p" in present else p_bottom - tech.poly_to_activ
-        gates.append(Gate(net, slot, x + gate_length // 2, (x, low, x + gate_length, high),
-                          "".join(present)))
+        if len(set(nets.values())) == 1:
+            gates.append(Gate(nets[present[0]], slot, x + gate_length // 2,
+                              (x, low, x + gate_length, high), "".join(present), False, channel))
+            continue
+
+        # Cut in the middle of the column's own channel, Gat.b apart.
+        middle = (column_edge(placement, slot, "n") + column_edge(placement, slot, "p")) // 2
+        cut_low = (middle - tech.poly_space // 2) // 5 * 5
+        cut_high = cut_low + tech.poly_space
+        gates.append(Gate(nets["n"], slot, x + gate_length // 2, (x, low, x + gate_length, cut_low),
+                          "n", True, (channel[0], cut_low)))
+        gates.append(Gate(nets["p"], slot, x + gate_length // 2, (x, cut_high, x + gate_length, high),
+                          "p", True, (cut_high, channel[1])))
 
     return Devices(placement.width, activ, straps, gates, n_top, p_bottom,
                    placement.nmos_bottom, placement.pmos_top, regions)
+
+
+def column_edge(placement, slot, kind):
+    """Inner edge of a column's finger, or the rail side if it has none."""
+    entry = placement.columns[slot][kind]
+    if entry is None:
+        return placement.nmos_bottom if kind == "n" else placement.pmos_top
+    finger = placement.fingers[entry["finger"]]
+    return placement.nmos_bottom + finger.width if kind == "n" else placement.pmos_top - finger.width
+
+
+def local_channel(placement, slot, n_top, p_bottom):
+    """Highest NMOS and lowest PMOS edge of a column and its neighbours, the
+    diffusion that a head in this column must keep Gat.c from."""
+    near = range(max(0, slot - 1), min(len(placement.columns), slot + 2))
+    low = max(column_edge(placement, k, "n") for k in near)
+    high = min(column_edge(placement, k, "p") for k in near)
+    return low, high
 
 
 def make_strap(tech, kind, net, x, y0, y1):

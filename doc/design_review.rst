@@ -74,7 +74,7 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        straight-line distance across rows, between pairs named in
        hard.yaml.
      - hdffg uses clocked inverters only; its placement report gives the
-       nearest storage pair, mb and s, 2.72 um apart. The checker measures
+       nearest storage pair, mb and sb, 2.25 um apart. The checker measures
        it once hdffg is drawn (the next flop issue).
    * - R6
      - high
@@ -170,8 +170,8 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        to every stage.
      - ``asg place hdffg`` places every stage at 0.49 and 3.30 um, the
        edges set from hdffg's widest fingers (the cells datasheet,
-       Section 10). Its routing and drawing are not written yet, so no
-       DRC of the joined rows has run.
+       Section 10). hdffg is not drawn yet, so no DRC of the joined rows
+       has run.
    * - T2
      - high
      - A free stage order lets the clock nets cross the output stage, and
@@ -179,18 +179,18 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The stage order is fixed in cells/CELL.yaml; the second model
        chooses only flips and shared diffusion.
      - cells/hdffg.yaml fixes master, clock gate, slave; tests/test_stages.py
-       shows the join taking the flip that shares. Routed whole, that
-       placement is proved unroutable (the cells datasheet, Section 10);
-       routing by stage is not yet written.
+       shows the join taking the flip that shares. The routing pass of the
+       nets between stages is proved unroutable in that order and with the
+       clock gate first (the cells datasheet, Section 10).
    * - T3
      - high
      - A routing split found only after a whole-model time-out costs at
        least 17 CPU minutes a flop.
      - The split is fixed in the cell's source, every limit is fatal, and
        no whole-model probe runs in CI.
-     - Placement: the stages of cells/hdffg.yaml each proved optimal, 56 s
-       on one worker (the cells datasheet, Table 9). Routing by stage is
-       not yet written.
+     - The stages of cells/hdffg.yaml are each proved optimal on one worker
+       (the cells datasheet, Table 9), and the routing passes are fixed in
+       the same file. Their first pass fails as proved, not at a limit.
    * - T4
      - medium
      - An access count that looks only at the via's Metal2 passes a

@@ -43,7 +43,7 @@ def test_bad_stage_file_fails(tmp_path, change, message):
 
 
 def test_committed_stage_file_reads():
-    stages, pairs = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
+    stages, pairs, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
     assert [stage.name for stage in stages] == ["master", "clock", "slave"]
     assert ("m", "s") in pairs
 
@@ -113,3 +113,50 @@ def test_join_takes_the_flip_that_shares(left, right, flipped):
     _, flips, shared, _, _ = join([first, second], fingers, template.tech(), ROWS, [], 1500)
     assert flips == [False, flipped]
     assert shared[0, "n"]
+
+
+# ---- split columns -------------------------------------------------------
+
+def clocked_inverter(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import clocked_inverter as case
+    path = tmp_path / "cinv.spice"
+    path.write_text(case.SCHEMATIC)
+    return netlist.read_cell(path, "cinv")
+
+
+def pieces(placement, net):
+    from assuredgates.layout import devices
+    return [region for region in devices(placement, template.tech()).regions if region[1] == net]
+
+
+def test_split_columns_keep_each_stack_in_one_piece(tmp_path):
+    from assuredgates import rules
+    from assuredgates.place.model import place
+    cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
+
+    # One gate net a column: a, then ck and ckb each in a column of its own.
+    joined = place(cell, template.tech(), hard, rows=ROWS)
+    assert len(joined.columns) == 3
+
+    # Split columns: ck over ckb in one column, both stacks whole.
+    split = place(cell, template.tech(), hard, rows=ROWS, split=True)
+    assert len(split.columns) == 2
+    assert len(pieces(split, "p1")) == 1 and len(pieces(split, "n1")) == 1
+    assert split.width < joined.width
+
+
+def test_cut_gates_keep_gat_b_in_the_channel(tmp_path):
+    from assuredgates import rules
+    from assuredgates.layout import devices
+    from assuredgates.place.model import place
+    cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
+    tech = template.tech()
+    gates = devices(place(cell, tech, hard, rows=ROWS, split=True), tech).gates
+    cut = [gate for gate in gates if gate.split]
+    assert sorted(gate.kinds for gate in cut) == ["n", "p"]
+    lower = next(gate for gate in cut if gate.kinds == "n")
+    upper = next(gate for gate in cut if gate.kinds == "p")
+    assert upper.box[1] - lower.box[3] == tech.poly_space
+    assert (lower.net, upper.net) == ("ck", "ckb")

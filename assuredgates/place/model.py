@@ -152,9 +152,12 @@ def chain_order(fingers):
 
 # ---- model ---------------------------------------------------------------
 
-def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None):
+def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None,
+          split=False):
     """The narrowest placement, proved optimal. rows, if given, fixes the
-    NMOS bottom and PMOS top edges (nm), as a staged flop passes them."""
+    NMOS bottom and PMOS top edges (nm), as a staged flop passes them.
+    split lets a column hold two gate nets, cut in the channel, and then
+    every series node must lie in one piece of diffusion."""
     fingers = fold(cell, tech, rules)
     fixed_rows = rows
     rows = {"p": [f for f in fingers if f.kind == "p"],
@@ -165,7 +168,9 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     contacted, uncontacted, broken, contact_end = diffusion_lengths(tech)
     limits = row_limits(tech, rules)
     gate = tech.gate_length
-    slots = column_count(fingers)
+    # With split columns any NMOS may stand over any PMOS, so the longer
+    # row sets the column count.
+    slots = max(len(rows["n"]), len(rows["p"])) if split else column_count(fingers)
     unit = GRID
 
     model = cp_model.CpModel()
@@ -205,7 +210,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
         model.AddBoolOr([occupied["p", k], occupied["n", k]])
         for p in rows["p"]:
             for n in rows["n"]:
-                if p.gate != n.gate:
+                if p.gate != n.gate and not split:
                     model.AddBoolOr([assign[p.name, k].Not(), assign[n.name, k].Not()])
 
     # facing nets
@@ -224,7 +229,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                     terms.append(flipped[f.name, k])
         return sum(terms)
 
-    merged, merged_internal = {}, {}
+    merged, merged_internal, joined = {}, {}, {}
     for kind, members in rows.items():
         nets = sorted({n for f in members for n in (f.drain, f.source)})
         for k in range(slots - 1):
@@ -241,6 +246,12 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                 if net in internal:
                     internal_right.append(right)
             model.AddImplication(mi, m)
+            for net in nets:
+                if split and net in internal:
+                    shared = model.NewBoolVar(f"s_{kind}_{k}_{net}")
+                    model.Add(shared <= m)
+                    model.Add(shared <= side_net(members, k, net, True))
+                    joined.setdefault((kind, net), []).append(shared)
             if internal_right:
                 model.Add(mi <= sum(internal_right))
                 model.Add(mi >= m + sum(internal_right) - 1)
@@ -263,6 +274,12 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
             model.AddBoolOr([occupied[kind, k].Not(), occupied[kind, k + 1],
                              occupied[kind, k + 2].Not(), gap])
             model.Add(xs[k + 2] - xs[k] >= (gate + broken) // unit).OnlyEnforceIf(gap)
+
+    # With split columns, every series node joins in one piece.
+    if split:
+        for kind, members in rows.items():
+            for net in sorted({n for f in members for n in (f.drain, f.source)} & internal):
+                model.Add(sum(joined.get((kind, net), [])) >= 1)
 
     # cell edges
     model.Add(xs[0] >= (frame.SIDE_ACTIV + contact_end) // unit)

@@ -15,7 +15,7 @@ from ..solve import solve
 from .model import (CONFLICT_LIMIT, GRID, Placement, PlaceError, diffusion_lengths, fold,
                     place, row_limits)
 
-STAGE_KEYS = ("stages", "storage_pairs")
+STAGE_KEYS = ("stages", "storage_pairs", "routing")
 
 
 # ---- stage file ----------------------------------------------------------
@@ -78,7 +78,13 @@ def read_stages(path, cell):
             if net not in diffusion or net in SUPPLY_NETS:
                 raise PlaceError(f"{path}: storage net {net} has no drain diffusion")
         pairs.append(tuple(pair))
-    return stages, pairs
+
+    # routing passes
+    names = [stage.name for stage in stages]
+    routing = data.get("routing", names + ["between"])
+    if not (isinstance(routing, list) and sorted(routing) == sorted(names + ["between"])):
+        raise PlaceError(f"{path}: routing must name every stage and between once")
+    return stages, pairs, routing
 
 
 def stage_cell(cell, stage):
@@ -320,13 +326,13 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
     """Each stage proved optimal at the cell's row edges, then joined."""
     from ..layout import devices
 
-    stages, pairs = read_stages(stage_file, cell)
+    stages, pairs, routing = read_stages(stage_file, cell)
     rows = cell_rows(cell, tech, rules)
 
     # each stage alone
     options, fingers, stats = [], {}, {"rows_nm": list(rows), "stages": {}}
     for stage in stages:
-        placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows)
+        placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True)
         placement.stats.pop("signature", None)
         stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
         regions = devices(placement, tech).regions
@@ -342,8 +348,10 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
 
     # one placement of the whole cell
     columns, merged, contacted = [], {"n": [], "p": []}, {"n": [], "p": []}
+    stats["stage_columns"] = {}
     for index, (position, flipped) in enumerate(zip(positions, flips)):
         chosen = options[index][flipped]
+        stats["stage_columns"][stages[index].name] = [len(columns), len(columns) + len(chosen.columns) - 1]
         columns += [dict(column, x=position + column["x"]) for column in chosen.columns]
         for kind in ("n", "p"):
             merged[kind] += chosen.merged[kind]
@@ -353,6 +361,26 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
                 contacted[kind].append(True)
     stats["storage_spacing_um"] = storage_report(options, positions, flips, pairs, rows)
     stats["order"] = [stage.name for stage in stages]
+    stats["routing"] = routing
     stats["flipped"] = [stage.name for stage, flipped in zip(stages, flips) if flipped]
     return Placement(cell.name, sites * frame.SITE, sites, rows[0], rows[1], columns,
                      merged, contacted, fingers, stats)
+
+
+def windows(placement, tech):
+    """x range of each stage for its routing pass: to the middle of the
+    gap to either neighbour, and to the cell's edge at the ends (nm)."""
+    spans = list(placement.stats["stage_columns"].items())
+    result = {}
+    for index, (name, (first, last)) in enumerate(spans):
+        low, high = 0, placement.width
+        if index:
+            previous_last = spans[index - 1][1][1]
+            low = (placement.columns[previous_last]["x"] + tech.gate_length
+                   + placement.columns[first]["x"]) // 2
+        if index < len(spans) - 1:
+            following = spans[index + 1][1][0]
+            high = (placement.columns[last]["x"] + tech.gate_length
+                    + placement.columns[following]["x"]) // 2
+        result[name] = (low, high)
+    return result

@@ -51,6 +51,7 @@ class Grid:
     pads:      dict = field(default_factory=dict)   # vertex -> Element (pin access)
     fixed:     list = field(default_factory=list)   # (net, layer, box)
     straps:    dict = field(default_factory=dict)   # vertex -> Element variants
+    strap_nets: dict = field(default_factory=dict)  # vertex -> net
     terminals: dict = field(default_factory=dict)   # net -> vertex names
 
 
@@ -79,7 +80,7 @@ def touches(a, b):
 
 # ---- grid ----------------------------------------------------------------
 
-def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
+def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True, fixed=()):
     signal = sorted({g.net for g in devices.gates} | {s.net for s in devices.straps}
                     | set(cell.ports)) 
     signal = [n for n in signal if n not in SUPPLY_NETS]
@@ -174,21 +175,31 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
     # diffusion bends the gate (the hardening datasheet, Table 1).
     head_clear = max(tech.poly_endcap, tech.poly_to_activ)
     for gate in devices.gates:
-        vertex = f"gate_{gate.slot}"
+        vertex = f"gate_{gate.key()}"
         grid.vertices[vertex] = None
         grid.terminals.setdefault(gate.net, []).append(vertex)
         i = columns.index(gate.x)
+
+        # Heads keep Gat.c from the diffusion of the column and its
+        # neighbours; a cut gate's head stays on its own poly.
+        below, above = gate.channel
         for j, y in enumerate(rows):
-            if y - cont_half - tech.polycont_activ < devices.n_top:
+            if y - cont_half - tech.polycont_activ < below:
                 continue
-            if y + cont_half + tech.polycont_activ > devices.p_bottom:
+            if y + cont_half + tech.polycont_activ > above:
                 continue
-            if y - pad_poly - head_clear < devices.n_top:
-                continue
-            if y + pad_poly + head_clear > devices.p_bottom:
-                continue
+            if gate.split:
+                if gate.kinds == "n" and (y - pad_poly - head_clear < below or y + pad_poly > above):
+                    continue
+                if gate.kinds == "p" and (y + pad_poly + head_clear > above or y - pad_poly < below):
+                    continue
+            else:
+                if y - pad_poly - head_clear < below:
+                    continue
+                if y + pad_poly + head_clear > above:
+                    continue
             for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
-                element = Element(f"gc{turn}_{gate.slot}_{j}", [
+                element = Element(f"gc{turn}_{gate.key()}_{j}", [
                     ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
                     ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
                     ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
@@ -231,14 +242,44 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True):
                     link.requires = variant.name
                     grid.arcs.append(Arc(link, (vertex, name)))
         grid.straps[vertex] = variants
+        grid.strap_nets[vertex] = strap.net
 
     # nets of ports with no device terminal can't be drawn
     for port in cell.ports:
         if port not in SUPPLY_NETS and port not in grid.terminals:
             raise RouteError(f"{cell.name}: port {port} reaches no device")
 
+    grid.fixed += list(fixed)
     prune(grid, tech)
     return grid
+
+
+def restrict(grid, nets, window, supplies, reserve=()):
+    """Leave a pass only its nets, inside its window, and the supply
+    straps it chooses; what other passes drew is fixed in the grid. The
+    straps of reserve's nets in the window are drawn but not joined, so
+    that the pass leaves them room for a later pass to join."""
+    def inside(element):
+        if window is None:
+            return True
+        return all(window[0] <= box[0] and box[2] <= window[1] for _, box in element.all_shapes())
+
+    for vertex in list(grid.straps):
+        variants = grid.straps[vertex]
+        net = grid.strap_nets[vertex]
+        supply = net in SUPPLY_NETS
+        whole = all(inside(v) for v in variants)
+        keep = ((supplies and supply) or (not supply and net in nets)
+                or (not supply and net in reserve and whole))
+        if not keep:
+            for variant in variants:
+                variant.nets = []
+            del grid.straps[vertex]
+    for element in elements(grid):
+        if element.name.startswith("sv_"):
+            continue
+        element.nets = [net for net in element.nets if net in nets] if inside(element) else []
+    grid.terminals = {net: vertices for net, vertices in grid.terminals.items() if net in nets}
 
 
 SPACING = {
@@ -282,6 +323,10 @@ def crowd(grid, tech):
                 if fixed_layer != layer:
                     continue
                 if layer in CUTS:
+                    # A cut that an earlier pass drew for this net is the same cut.
+                    if box == fixed_box and net in element.nets:
+                        element.nets &= {net}
+                        continue
                     if distance(box, fixed_box) < space:
                         element.nets = set()
                     continue
@@ -299,25 +344,72 @@ class Routing:
 
 
 def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACCESS,
-          row_pitch=frame.M1_ROW_PITCH):
+          row_pitch=frame.M1_ROW_PITCH, **passing):
     """Route on Metal1 alone, and with Metal2 only where that is proved
     infeasible (the architecture, Section 4.2)."""
     try:
-        routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, False)
+        routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, False,
+                               **passing)
         routing.stats["metal2"] = False
         return routing
     except RouteError as error:
         if "infeasible" not in str(error):
             raise
         first = str(error)
-    routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, True)
+    routing = route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, True, **passing)
     routing.stats["metal2"] = True
     routing.stats["metal1_alone"] = first
     return routing
 
 
-def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, metal2):
-    grid = build_grid(cell, devices, tech, row_pitch, metal2)
+def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LIMIT,
+                 pin_access=PIN_ACCESS, row_pitch=frame.M1_ROW_PITCH):
+    """Route in the passes that the cell's source orders: each stage's own
+    nets in its window, and "between", the nets of several stages over the
+    whole cell. Each pass fixes its wiring for the next, the first chooses
+    the supply straps, and every pass must close on its own."""
+    # stage of every terminal
+    places = {}
+    for gate in devices.gates:
+        places.setdefault(gate.net, set()).add(gate.x)
+    for strap in devices.straps:
+        places.setdefault(strap.net, set()).add(strap.x)
+
+    def stage_of(x):
+        return next(name for name, (low, high) in windows.items() if low <= x < high)
+
+    nets = {name: [] for name in windows}
+    nets["between"] = []
+    for net, xs in sorted(places.items()):
+        if net in SUPPLY_NETS:
+            continue
+        stages = {stage_of(x) for x in xs}
+        nets[stages.pop() if len(stages) == 1 else "between"].append(net)
+    if sorted(order) != sorted(nets):
+        raise RouteError(f"{cell.name}: routing order {order} must name every stage and between once")
+
+    # passes
+    shapes, fixed, stats = {}, [], {}
+    for number, name in enumerate(order):
+        window = windows.get(name)
+        try:
+            routing = route(cell, devices, tech, conflict_limit, pin_access, row_pitch,
+                            only=nets[name], window=window, fixed=fixed, supplies=number == 0,
+                            reserve=nets["between"] if window else ())
+        except RouteError as error:
+            raise RouteError(f"pass {name} ({', '.join(nets[name]) or 'no net'}): {error}")
+        stats[name] = dict(routing.stats, nets=nets[name])
+        for net, net_shapes in routing.shapes.items():
+            shapes.setdefault(net, []).extend(net_shapes)
+            fixed += [(net, layer, box) for layer, box in net_shapes]
+    return Routing(cell.name, shapes, {"passes": stats})
+
+
+def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, metal2,
+                 only=None, window=None, fixed=(), supplies=True, reserve=()):
+    grid = build_grid(cell, devices, tech, row_pitch, metal2, fixed)
+    if only is not None:
+        restrict(grid, set(only), window, supplies, set(reserve))
     nets = sorted(grid.terminals)
     model = cp_model.CpModel()
 
@@ -352,8 +444,12 @@ def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, met
 
     # one contact run a strap, and links only through it
     for vertex, variants in grid.straps.items():
-        net = next(iter(variants[0].nets))
-        model.AddExactlyOne(use[net, v.name] for v in variants)
+        net = grid.strap_nets[vertex]
+        usable = [use[net, v.name] for v in variants if (net, v.name) in use]
+        if not usable:
+            raise RouteError(f"{cell.name}: routing infeasible: every contact run of {vertex} "
+                             f"({net}) is blocked")
+        model.AddExactlyOne(usable)
     for arc in grid.arcs:
         if arc.element.requires:
             for net in arc.element.nets:
