@@ -27,20 +27,30 @@ class HardRules:
     storage_nodes:   dict         # cell -> list of (net, net)
 
 
+def read_mapping(path, keys, what, error):
+    """A YAML file of the generator's: one mapping, with no unknown key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as reason:
+        raise error(f"{what} unreadable: {reason}")
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as reason:
+        raise error(f"{path.name}: not readable YAML: {reason}")
+    if not isinstance(data, dict):
+        raise error(f"{path.name}: expected a mapping of {what}")
+    unknown = sorted(set(data) - set(keys))
+    if unknown:
+        raise error(f"{path.name}: unknown key '{unknown[0]}'")
+    return data
+
+
 def read_rules(path):
     path = Path(path)
     if not path.is_file():
         raise RulesError(f"rules file missing: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise RulesError(f"{path.name}: not readable YAML: {error}")
-    if not isinstance(data, dict):
-        raise RulesError(f"{path.name}: expected a mapping of rules")
-
-    unknown = sorted(set(data) - set(ALL_KEYS))
-    if unknown:
-        raise RulesError(f"{path.name}: unknown key '{unknown[0]}'")
+    data = read_mapping(path, ALL_KEYS, "rules", RulesError)
     missing = [key for key in ALL_KEYS if key not in data]
     if missing:
         raise RulesError(f"{path.name}: missing key '{missing[0]}'")

@@ -6,11 +6,11 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
 from ortools.sat.python import cp_model
 
 from .. import template as frame
 from ..netlist import SUPPLY_NETS, Cell
+from ..rules import read_mapping
 from ..solve import solve
 from .model import (CONFLICT_LIMIT, GRID, Placement, PlaceError, diffusion_lengths, fold,
                     place, row_limits)
@@ -30,17 +30,7 @@ def read_stages(path, cell):
     """Stages in order and the storage pairs of cells/CELL.yaml, checked
     against the schematic."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise PlaceError(f"{cell.name}: stage file unreadable: {error}")
-    except yaml.YAMLError as error:
-        raise PlaceError(f"{path}: not readable YAML: {error}")
-    if not isinstance(data, dict):
-        raise PlaceError(f"{path}: expected a mapping of {' and '.join(STAGE_KEYS)}")
-    unknown = sorted(set(data) - set(STAGE_KEYS))
-    if unknown:
-        raise PlaceError(f"{path}: unknown key '{unknown[0]}'")
+    data = read_mapping(path, STAGE_KEYS, "stages", PlaceError)
 
     # stages
     entries = data.get("stages")
