@@ -7,12 +7,13 @@ import re
 import subprocess
 from pathlib import Path
 
+from .. import kit
+
 
 class SpiceError(Exception):
     pass
 
 
-KIT_NAME = "ihp-sg13g2"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI      = "libs.tech/ngspice/osdi/psp103.osdi"
 
@@ -28,10 +29,10 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 # ---- kit -----------------------------------------------------------------
 
 def kit_path(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / KIT_NAME / relative
+    try:
+        path = kit.kit_root() / relative
+    except kit.KitError as error:
+        raise SpiceError(str(error))
     if not path.is_file():
         raise SpiceError(f"kit file missing: {path}")
     return path
