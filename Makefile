@@ -8,8 +8,9 @@
 # make signoff    the cells and their views, then signoff run
 #
 # make -j N cells places the cells side by side; each solve has one worker.
+# make cells CELLS=hdffg rebuilds one cell, as a fault's build does.
 
-CELLS = hai22_1 hnor4_1
+CELLS = hai22_1 hnor4_1 hdffg
 RULES = hard.yaml
 
 # asg lies where pip put its scripts, which a pyenv shim may not cover yet.

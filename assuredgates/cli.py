@@ -53,8 +53,11 @@ def command_place(args):
                                           "versions": versions.installed()},
                                          indent=2, sort_keys=True) + "\n")
             geometry = device_geometry(placement, tech)
-            routing = route_stages(cell, geometry, tech, windows(placement, tech),
-                                   placement.stats["routing"], row_pitch=args.row_pitch)
+            if placement.stats["routing"] == "whole":
+                routing = route(cell, geometry, tech, row_pitch=args.row_pitch)
+            else:
+                routing = route_stages(cell, geometry, tech, windows(placement, tech),
+                                       placement.stats["routing"], row_pitch=args.row_pitch)
 
         # placement, then routing; a placement that won't route is excluded
         else:
@@ -100,7 +103,8 @@ def command_place(args):
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(summary, indent=2, sort_keys=True) + "\n")
     if "stages" in placement.stats:
-        print(f"asg place: {cell.name}: {placement.sites} sites, placed and routed by stages -> {gds}")
+        how = "whole" if placement.stats["routing"] == "whole" else "in passes"
+        print(f"asg place: {cell.name}: {placement.sites} sites, placed by stages, routed {how} -> {gds}")
         return 0
     print(f"asg place: {cell.name}: {placement.sites} sites, "
           f"placement {placement.stats['variables']} variables {placement.stats['constraints']} constraints "
@@ -306,6 +310,16 @@ def command_char(args):
     except CheckError as error:
         print(f"asg char: {error}", file=sys.stderr)
         return 2
+
+    # A flop, placed by the stages of cells/CELL.yaml, has constraint arcs
+    # that no bench here measures yet (signoff/pending, plan:char:flops).
+    flops = [name for name in names if not args.kit and (root / "cells" / f"{name}.yaml").is_file()]
+    if flops and args.cells:
+        print(f"asg char: {', '.join(flops)}: no characterisation of flops yet", file=sys.stderr)
+        return 2
+    for name in flops:
+        print(f"asg char: {name} left out: a flop, not characterised yet (plan:char:flops)")
+    names = [name for name in names if name not in flops]
     workers = args.workers or len(os.sched_getaffinity(0))
     out = root / "build" / "char" / ("kit" if args.kit else "")
     started = time.monotonic()

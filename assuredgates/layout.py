@@ -25,7 +25,7 @@ class Gate:
     box:    tuple                 # the straight gate, one rectangle
     kinds:  str                   # "pn", "p" or "n"
     split:  bool = False          # cut in the channel from the other row's gate
-    channel: tuple = (0, 0)       # nearest diffusion edges below and above its heads
+    channel: tuple = (0, 0)       # nearest diffusion edges below and above the channel
 
     def key(self):
         return f"{self.slot}{self.kinds}" if self.split else f"{self.slot}"
@@ -101,6 +101,12 @@ def devices(placement, tech):
             left_edge = x - (0 if shared else contact_end)
             if shared:
                 left_edge = placement.columns[slot - 1]["x"] + gate_length
+                py0, py1 = finger_span(placement, previous[1])
+                # Step a wider diffusion Gat.d clear of the narrower gate
+                # before it, whose poly runs on past its own diffusion.
+                if y0 < py0 or y1 > py1:
+                    activ.append((left_edge, max(y0, py0), x1, min(y1, py1)))
+                    left_edge += tech.poly_to_activ
             activ.append((left_edge, y0, x1, y1))
             previous = (slot, finger, right_net)
 
@@ -119,14 +125,14 @@ def devices(placement, tech):
                               (x, low, x + gate_length, high), "".join(present), False, channel))
             continue
 
-        # Cut in the middle of the column's own channel, Gat.b apart.
-        middle = (column_edge(placement, slot, "n") + column_edge(placement, slot, "p")) // 2
-        cut_low = (middle - tech.poly_space // 2) // 5 * 5
-        cut_high = cut_low + tech.poly_space
-        gates.append(Gate(nets["n"], slot, x + gate_length // 2, (x, low, x + gate_length, cut_low),
-                          "n", True, (channel[0], cut_low)))
-        gates.append(Gate(nets["p"], slot, x + gate_length // 2, (x, cut_high, x + gate_length, high),
-                          "p", True, (cut_high, channel[1])))
+        # Cut: each part ends Gat.c past its own diffusion, and the router
+        # grows it along its line to its heads and poly jumpers.
+        n_end = column_edge(placement, slot, "n") + tech.poly_endcap
+        p_end = column_edge(placement, slot, "p") - tech.poly_endcap
+        gates.append(Gate(nets["n"], slot, x + gate_length // 2, (x, low, x + gate_length, n_end),
+                          "n", True, channel))
+        gates.append(Gate(nets["p"], slot, x + gate_length // 2, (x, p_end, x + gate_length, high),
+                          "p", True, channel))
 
     return Devices(placement.width, activ, straps, gates, n_top, p_bottom,
                    placement.nmos_bottom, placement.pmos_top, regions)

@@ -74,8 +74,8 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        straight-line distance across rows, between pairs named in
        hard.yaml.
      - hdffg uses clocked inverters only; its placement report gives the
-       nearest storage pair, mb and sb, 2.25 um apart. The checker measures
-       it once hdffg is drawn (the next flop issue).
+       nearest storage pair, mb and s, 1.500 um apart, at
+       storage_spacing_um. The checker measures it in the next flop issue.
    * - R6
      - high
      - Four full block flows on 2 cores take up to 36 minutes against 14 in
@@ -169,28 +169,34 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The NMOS top and PMOS bottom edges are fixed once a cell and passed
        to every stage.
      - ``asg place hdffg`` places every stage at 0.49 and 3.30 um, the
-       edges set from hdffg's widest fingers (the cells datasheet,
-       Section 10). hdffg is not drawn yet, so no DRC of the joined rows
-       has run.
+       edges set from hdffg's widest fingers, and the joined rows pass drc
+       and abutment in ``signoff run`` (the cells datasheet, Section 10).
    * - T2
      - high
      - A free stage order lets the clock nets cross the output stage, and
        hdffg's routing is UNSAT.
-     - The stage order is fixed in cells/CELL.yaml; the second model
-       chooses only flips and shared diffusion.
-     - cells/hdffg.yaml fixes master, clock gate, slave; tests/test_stages.py
-       shows the join taking the flip that shares. The routing pass of the
-       nets between stages is proved unroutable in that order and with the
-       clock gate first (the cells datasheet, Section 10).
+     - The stage order is fixed in cells/CELL.yaml, hdffg's with the clock
+       gate first. An output pin of the last stage counts as reaching the
+       cell's edge, so no net crosses Q. The second model chooses only
+       flips and shared diffusion, and keeps a stage whose ports face one
+       side.
+     - Master, clock gate, slave left two Metal1 lanes at each of A and CLK
+       where ck, ckb and m need three, and was proved unroutable whole in
+       76 s. Clock gate, master, slave routes, and hdffg passes drc and lvs
+       (the cells datasheet, Section 10). tests/test_stages.py covers the
+       sides, the join taking the flip that shares and keeping a sided
+       stage.
    * - T3
      - high
      - A routing split found only after a whole-model time-out costs at
        least 17 CPU minutes a flop.
      - The split is fixed in the cell's source, every limit is fatal, and
        no whole-model probe runs in CI.
-     - The stages of cells/hdffg.yaml are each proved optimal on one worker
-       (the cells datasheet, Table 9), and the routing passes are fixed in
-       the same file. Their first pass fails as proved, not at a limit.
+     - The stages of cells/hdffg.yaml are each proved optimal on one
+       worker, and hdffg's routing, one model as the same file says, is
+       solved and its contact pass proved (the cells datasheet, Table 9).
+       Routed in passes, a later pass was proved unroutable or left no
+       track, so the file names the whole cell.
    * - T4
      - medium
      - An access count that looks only at the via's Metal2 passes a

@@ -166,7 +166,7 @@ the drain, at 1.193 um. The checker gives both within 1 nm.
 ==========================
 
 Table 3 gives each rule's worst value on our cells and on kit cells of
-the same kinds, from ``asg harden hai22_1 hnor4_1`` and ``asg harden --kit
+the same kinds, from ``asg harden hai22_1 hnor4_1 hdffg`` and ``asg harden --kit
 sg13g2_a22oi_1 sg13g2_nor4_1 sg13g2_nand4_1 sg13g2_a21oi_1
 sg13g2_dfrbpq_1 sg13g2_dlhq_1 sg13g2_lgcp_1``. A bent gate is given
 against the cell's gate count.
@@ -189,6 +189,11 @@ against the cell's gate count.
      - 1.400
      - 1.000
      - 0 of 8
+     - 0
+   * - hdffg
+     - 1.400
+     - 1.000
+     - 0 of 28
      - 0
    * - sg13g2_a22oi_1
      - 1.450

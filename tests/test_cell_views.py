@@ -15,7 +15,7 @@ CELLS = sorted(path.stem for path in (ROOT / "lef").glob("*.lef"))
 
 
 def test_every_committed_cell_is_counted():
-    assert CELLS == ["hai22_1", "hnor4_1"]
+    assert CELLS == ["hai22_1", "hdffg", "hnor4_1"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

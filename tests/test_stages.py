@@ -8,7 +8,8 @@ import pytest
 
 from assuredgates import netlist, template
 from assuredgates.place.model import Finger, PlaceError
-from assuredgates.place.stages import Oriented, fixed_storage, join, least_gap, read_stages
+from assuredgates.place.stages import (Oriented, Stage, fixed_storage, join, least_gap, port_sides,
+                                       read_stages)
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = (490, 3300)          # NMOS bottom and PMOS top, nm
@@ -44,7 +45,7 @@ def test_bad_stage_file_fails(tmp_path, change, message):
 
 def test_committed_stage_file_reads():
     stages, pairs, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
-    assert [stage.name for stage in stages] == ["master", "clock", "slave"]
+    assert [stage.name for stage in stages] == ["clock", "master", "slave"]
     assert ("m", "s") in pairs
 
 
@@ -115,6 +116,33 @@ def test_join_takes_the_flip_that_shares(left, right, flipped):
     assert shared[0, "n"]
 
 
+def test_join_keeps_a_stage_whose_ports_face_one_side():
+    fingers = {}
+    first = two_columns("first", fingers, "Z", "VSS")
+    second = two_columns("second", fingers, "Q", "VSS")
+    _, flips, shared, _, _ = join([first, second], fingers, template.tech(), ROWS, [], 1500,
+                                  turnable=[True, False])
+    assert flips == [False, False]
+    assert not shared[0, "n"]
+
+
+# ---- port sides ----------------------------------------------------------
+
+def test_port_sides_of_hdffg():
+    stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
+    clock, master, slave = (port_sides(hdffg(), stages, index) for index in range(3))
+    assert clock == {"ck": {"right"}, "ckb": {"right"}}
+    assert master == {"ck": {"left", "right"}, "ckb": {"left", "right"}, "m": {"right"}}
+    assert slave == {"ck": {"left"}, "ckb": {"left"}, "m": {"left"}, "Q": {"right"}}
+
+
+def test_an_output_of_the_first_stage_goes_left():
+    cell = hdffg()
+    stages = [Stage("slave", [d.name for d in cell.devices if "_S" in d.name or "_Q" in d.name]),
+              Stage("rest", [d.name for d in cell.devices if not ("_S" in d.name or "_Q" in d.name)])]
+    assert port_sides(cell, stages, 0)["Q"] == {"left"}
+
+
 # ---- split columns -------------------------------------------------------
 
 def clocked_inverter(tmp_path):
@@ -147,16 +175,55 @@ def test_split_columns_keep_each_stack_in_one_piece(tmp_path):
     assert split.width < joined.width
 
 
-def test_cut_gates_keep_gat_b_in_the_channel(tmp_path):
+def test_cut_gates_end_gat_c_past_their_own_diffusion(tmp_path):
     from assuredgates import rules
     from assuredgates.layout import devices
     from assuredgates.place.model import place
     cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
     tech = template.tech()
-    gates = devices(place(cell, tech, hard, rows=ROWS, split=True), tech).gates
-    cut = [gate for gate in gates if gate.split]
+    geometry = devices(place(cell, tech, hard, rows=ROWS, split=True), tech)
+    cut = [gate for gate in geometry.gates if gate.split]
     assert sorted(gate.kinds for gate in cut) == ["n", "p"]
     lower = next(gate for gate in cut if gate.kinds == "n")
     upper = next(gate for gate in cut if gate.kinds == "p")
-    assert upper.box[1] - lower.box[3] == tech.poly_space
+    assert lower.box[3] == geometry.n_top + tech.poly_endcap
+    assert upper.box[1] == geometry.p_bottom - tech.poly_endcap
     assert (lower.net, upper.net) == ("ck", "ckb")
+
+
+# ---- lanes ---------------------------------------------------------------
+
+def most_crossing(placement, sides):
+    """Most nets over one column boundary, as the placement model counts."""
+    slots = {}
+    for k, column in enumerate(placement.columns):
+        for kind in ("n", "p"):
+            if column[kind] is not None:
+                finger = placement.fingers[column[kind]["finger"]]
+                for net in (finger.drain, finger.gate, finger.source):
+                    slots.setdefault(net, []).append(k)
+    counts = [0] * (len(placement.columns) - 1)
+    for net, places in slots.items():
+        if net in ("VDD", "VSS") or net.startswith(("n1", "p1")):
+            continue
+        low = -1 if "left" in sides.get(net, ()) else min(places)
+        high = len(placement.columns) if "right" in sides.get(net, ()) else max(places)
+        for b in range(len(counts)):
+            counts[b] += low <= b < high
+    return max(counts)
+
+
+@pytest.mark.parametrize("spare", [0, -1])
+def test_lanes_cap_the_nets_over_each_boundary(tmp_path, spare):
+    from assuredgates import rules
+    from assuredgates.place.model import place
+    cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
+    sides = {"a": {"left"}, "y": {"right"}, "ck": {"left"}, "ckb": {"left"}}
+    free = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides)
+    limit = most_crossing(free, sides) + spare
+    try:
+        capped = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=limit)
+    except PlaceError as error:
+        assert spare < 0 and "infeasible" in str(error)
+        return
+    assert most_crossing(capped, sides) <= limit

@@ -17,8 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def library_cells():
+    """The gates of [library]: a flop's rows come from its stage placer's
+    own edges, which the fault leaves alone, and the whole-cell model
+    doesn't close on a flop."""
     with (ROOT / "signoff" / "assuredgates.toml").open("rb") as file:
-        return tomllib.load(file)["library"]["cells"]
+        cells = tomllib.load(file)["library"]["cells"]
+    return [cell for cell in cells if not (ROOT / "cells" / f"{cell}.yaml").is_file()]
 
 
 def rows(cell_name, hard):

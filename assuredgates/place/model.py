@@ -153,11 +153,14 @@ def chain_order(fingers):
 # ---- model ---------------------------------------------------------------
 
 def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None,
-          split=False):
+          split=False, sides=None, lanes=None):
     """The narrowest placement, proved optimal. rows, if given, fixes the
     NMOS bottom and PMOS top edges (nm), as a staged flop passes them.
     split lets a column hold two gate nets, cut in the channel, and then
-    every series node must lie in one piece of diffusion."""
+    every series node must lie in one piece of diffusion. sides names the
+    edges, "left" or "right", where a stage's port nets leave it, and
+    lanes caps the nets that cross each column boundary."""
+    sides = sides or {}
     fingers = fold(cell, tech, rules)
     fixed_rows = rows
     rows = {"p": [f for f in fingers if f.kind == "p"],
@@ -314,7 +317,43 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                 for k in range(slots):
                     model.Add(low <= xs[k]).OnlyEnforceIf(assign[f.name, k])
                     model.Add(high >= xs[k]).OnlyEnforceIf(assign[f.name, k])
+        # A port that leaves the stage spans to that edge.
+        if "left" in sides.get(net, ()):
+            model.Add(low <= xs[0])
+        if "right" in sides.get(net, ()):
+            model.Add(high >= xs[-1])
         spans.append(high - low)
+
+    # ---- lanes -------------------------------------------------------------
+    # A net crosses a boundary when it has a terminal slot on each side, a
+    # port's edge counting as a slot beyond the row. Where a net's strap
+    # stands on the boundary the count takes it too, one over the truth.
+    if lanes is not None:
+        crossing = {}
+        for net in sorted(set(signal) - internal):
+            low = model.NewIntVar(-1, slots, f"lo_slot_{net}")
+            high = model.NewIntVar(-1, slots, f"hi_slot_{net}")
+            for f in fingers:
+                if net in (f.drain, f.gate, f.source):
+                    for k in range(slots):
+                        model.Add(low <= k).OnlyEnforceIf(assign[f.name, k])
+                        model.Add(high >= k).OnlyEnforceIf(assign[f.name, k])
+            if "left" in sides.get(net, ()):
+                model.Add(low == -1)
+            if "right" in sides.get(net, ()):
+                model.Add(high == slots)
+            for b in range(slots - 1):
+                before = model.NewBoolVar(f"before_{net}_{b}")
+                after = model.NewBoolVar(f"after_{net}_{b}")
+                model.Add(low <= b).OnlyEnforceIf(before)
+                model.Add(low > b).OnlyEnforceIf(before.Not())
+                model.Add(high >= b + 1).OnlyEnforceIf(after)
+                model.Add(high < b + 1).OnlyEnforceIf(after.Not())
+                crosses = model.NewBoolVar(f"cross_{net}_{b}")
+                model.Add(crosses >= before + after - 1)
+                crossing.setdefault(b, []).append(crosses)
+        for b, crosses in crossing.items():
+            model.Add(sum(crosses) <= lanes)
 
     gap = (p_top - wide_p // unit) - (n_bottom + wide_n // unit)
     inner_n = n_bottom + wide_n // unit

@@ -17,6 +17,10 @@ from .model import (CONFLICT_LIMIT, GRID, Placement, PlaceError, diffusion_lengt
 
 STAGE_KEYS = ("stages", "storage_pairs", "routing")
 
+# Metal1 lanes past a one-contact strap: rows 1.26 to 2.52 um on the
+# 0.21 um grid, every other row for two nets (M1.a plus M1.b is 0.34 um).
+LANES = 4
+
 
 # ---- stage file ----------------------------------------------------------
 
@@ -69,11 +73,13 @@ def read_stages(path, cell):
                 raise PlaceError(f"{path}: storage net {net} has no drain diffusion")
         pairs.append(tuple(pair))
 
-    # routing passes
+    # routing passes, or one model over the whole cell
     names = [stage.name for stage in stages]
     routing = data.get("routing", names + ["between"])
+    if routing == "whole":
+        return stages, pairs, routing
     if not (isinstance(routing, list) and sorted(routing) == sorted(names + ["between"])):
-        raise PlaceError(f"{path}: routing must name every stage and between once")
+        raise PlaceError(f"{path}: routing must be whole or name every stage and between once")
     return stages, pairs, routing
 
 
@@ -85,6 +91,34 @@ def stage_cell(cell, stage):
                for net in (device.drain, device.gate, device.source)}
     ports = sorted((inside & outside) | (inside & set(cell.ports)))
     return Cell(f"{cell.name}.{stage.name}", ports, devices)
+
+
+def port_sides(cell, stages, index):
+    """Edges where each net of a stage leaves it: left to an earlier stage,
+    right to a later one. An output pin of the first or last stage goes to
+    the cell's edge: its drains join in Metal1 across the channel, a wall
+    that no other net can cross (review finding T2). Input pins have no
+    side."""
+    def nets(stage):
+        return {net for device in cell.devices if device.name in stage.devices
+                for net in (device.drain, device.gate, device.source)}
+    here = nets(stages[index]) - set(SUPPLY_NETS) - set(cell.ports)
+    earlier = set().union(*(nets(stage) for stage in stages[:index]))
+    later = set().union(*(nets(stage) for stage in stages[index + 1:]))
+    sides = {}
+    for net in sorted(here):
+        if net in earlier:
+            sides.setdefault(net, set()).add("left")
+        if net in later:
+            sides.setdefault(net, set()).add("right")
+    outputs = {net for device in cell.devices if device.name in stages[index].devices
+               for net in (device.drain, device.source)} & set(cell.ports)
+    for net in sorted(outputs - set(SUPPLY_NETS)):
+        if index == len(stages) - 1:
+            sides.setdefault(net, set()).add("right")
+        elif index == 0:
+            sides.setdefault(net, set()).add("left")
+    return sides
 
 
 # ---- rows of the cell ----------------------------------------------------
@@ -206,9 +240,11 @@ def fixed_storage(oriented, pairs, rows, spacing):
                                      f"lie closer than storage_spacing_um within the stage")
 
 
-def join(options, fingers, tech, rows, pairs, spacing, conflict_limit=CONFLICT_LIMIT):
+def join(options, fingers, tech, rows, pairs, spacing, conflict_limit=CONFLICT_LIMIT,
+         turnable=None):
     """Flips of the stages in their fixed order, and the diffusion shared at
-    their boundaries: the narrowest cell, with storage pairs apart."""
+    their boundaries: the narrowest cell, with storage pairs apart.
+    turnable, one flag a stage, leaves out the flips of the others."""
     contacted, uncontacted, broken, contact_end = diffusion_lengths(tech)
     gate, unit = tech.gate_length, GRID
     count = len(options)
@@ -278,6 +314,11 @@ def join(options, fingers, tech, rows, pairs, spacing, conflict_limit=CONFLICT_L
     model.Add(sites * (frame.SITE // unit) >= positions[-1] + options[-1][0].span // unit
               + (gate + contact_end + frame.SIDE_ACTIV) // unit)
 
+    # A stage whose ports face its neighbours keeps its own model's side.
+    for index, flippable in enumerate(turnable or [True] * count):
+        if not flippable:
+            model.Add(flips[index] == 0)
+
     # Narrowest first, then every stage as far left as it goes, which
     # makes the result one placement of many equal ones.
     model.Minimize(sites * (limit * count + 1) + sum(positions))
@@ -321,8 +362,9 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
 
     # each stage alone
     options, fingers, stats = [], {}, {"rows_nm": list(rows), "stages": {}}
-    for stage in stages:
-        placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True)
+    for index, stage in enumerate(stages):
+        placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True,
+                          sides=port_sides(cell, stages, index), lanes=LANES)
         placement.stats.pop("signature", None)
         stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
         regions = devices(placement, tech).regions
@@ -332,9 +374,11 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
         options.append(pair)
         fingers.update(placement.fingers)
 
-    # flips and boundaries
+    # flips and boundaries; a flip would turn sided ports away
+    turnable = [all(side in (set(), {"left", "right"}) for side in
+                    port_sides(cell, stages, index).values()) for index in range(len(stages))]
     positions, flips, shared, sites, stats["join"] = join(
-        options, fingers, tech, rows, pairs, rules.storage_spacing, conflict_limit)
+        options, fingers, tech, rows, pairs, rules.storage_spacing, conflict_limit, turnable)
 
     # one placement of the whole cell
     columns, merged, contacted = [], {"n": [], "p": []}, {"n": [], "p": []}

@@ -174,37 +174,98 @@ def build_grid(cell, devices, tech, row_pitch=frame.M1_ROW_PITCH, metal2=True, f
     # Keep each head Gat.c clear of both rows: a jog within Gat.c of the
     # diffusion bends the gate (the hardening datasheet, Table 1).
     head_clear = max(tech.poly_endcap, tech.poly_to_activ)
+
+    def head_rows(gate):
+        below, above = gate.channel
+        for j, y in enumerate(rows):
+            if y - cont_half - tech.polycont_activ < below or y + cont_half + tech.polycont_activ > above:
+                continue
+            if y - pad_poly - head_clear < below or y + pad_poly + head_clear > above:
+                continue
+            yield j, y
+
+    def add_heads(gate, vertex, name, nets, legal=None):
+        i = columns.index(gate.x)
+        for j, y in head_rows(gate):
+            if legal is not None and j not in legal:
+                continue
+            for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
+                element = Element(f"gc{turn}_{name}_{j}", [
+                    ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
+                    ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
+                    ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
+                ], set(nets))
+                grid.arcs.append(Arc(element, (vertex(j), m1(i, j))))
+
     for gate in devices.gates:
         vertex = f"gate_{gate.key()}"
         grid.vertices[vertex] = None
         grid.terminals.setdefault(gate.net, []).append(vertex)
-        i = columns.index(gate.x)
+        if not gate.split:
+            add_heads(gate, lambda j, vertex=vertex: vertex, gate.key(), {gate.net})
 
-        # Heads keep Gat.c from the diffusion of the column and its
-        # neighbours; a cut gate's head stays on its own poly.
-        below, above = gate.channel
-        for j, y in enumerate(rows):
-            if y - cont_half - tech.polycont_activ < below:
-                continue
-            if y + cont_half + tech.polycont_activ > above:
-                continue
-            if gate.split:
-                if gate.kinds == "n" and (y - pad_poly - head_clear < below or y + pad_poly > above):
-                    continue
-                if gate.kinds == "p" and (y + pad_poly + head_clear > above or y - pad_poly < below):
-                    continue
+    # poly in the channel: a cut gate grows along its own line, and a
+    # jumper joins gate heads of one net beyond Gat.c of every diffusion
+    # (the architecture, Section 4.2)
+    poly_half = tech.gate_length // 2
+
+    def clear(box, space):
+        return all(distance(box, activ) >= space for activ in devices.activ)
+
+    def p1(i, j):
+        return f"p1_{i}_{j}"
+
+    ends = []                                   # (x, {row: vertex}, nets) by gate column
+    by_column = {}
+    for gate in devices.gates:
+        by_column.setdefault(gate.x, []).append(gate)
+    for x, parts in sorted(by_column.items()):
+        i = columns.index(x)
+        if len(parts) == 1:
+            gate = parts[0]
+            vertex = f"gate_{gate.key()}"
+            ends.append((x, {j: vertex for j in range(len(rows))}, {gate.net}))
+            continue
+        lower = next(gate for gate in parts if gate.kinds == "n")
+        upper = next(gate for gate in parts if gate.kinds == "p")
+        nets_here = {lower.net, upper.net}
+        legal = [j for j, y in enumerate(rows)
+                 if clear(box_around(x, y, poly_half, poly_half), tech.poly_endcap)]
+        if not legal:
+            raise RouteError(f"{cell.name}: no channel row for the cut gates at x = {x} nm")
+        for j in legal:
+            grid.vertices[p1(i, j)] = Element(p1(i, j), [("GatPoly", box_around(x, rows[j], poly_half, poly_half))],
+                                              set(nets_here))
+        for j, k in zip(legal, legal[1:]):
+            if k == j + 1:
+                element = Element(f"pv_{i}_{j}", [("GatPoly", (x - poly_half, rows[j] - poly_half,
+                                                                x + poly_half, rows[k] + poly_half))],
+                                  set(nets_here))
+                grid.arcs.append(Arc(element, (p1(i, j), p1(i, k))))
+        for gate, j in ((lower, legal[0]), (upper, legal[-1])):
+            y = rows[j]
+            if gate is lower:
+                stem = (x - poly_half, min(gate.box[3], y - poly_half), x + poly_half, y + poly_half)
             else:
-                if y - pad_poly - head_clear < below:
-                    continue
-                if y + pad_poly + head_clear > above:
-                    continue
-            for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
-                element = Element(f"gc{turn}_{gate.key()}_{j}", [
-                    ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
-                    ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
-                    ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
-                ], {gate.net})
-                grid.arcs.append(Arc(element, (vertex, m1(i, j))))
+                stem = (x - poly_half, y - poly_half, x + poly_half, max(gate.box[1], y + poly_half))
+            element = Element(f"pa_{gate.key()}", [("GatPoly", stem)], {gate.net})
+            grid.arcs.append(Arc(element, (f"gate_{gate.key()}", p1(i, j))))
+        add_heads(lower, lambda j, i=i: p1(i, j), f"c{i}", nets_here, set(legal))
+        ends.append((x, {j: p1(i, j) for j in legal}, nets_here))
+
+    for (x0, left, nets0), (x1, right, nets1) in zip(ends, ends[1:]):
+        nets_both = nets0 & nets1
+        if not nets_both:
+            continue
+        i = columns.index(x0)
+        for j, y in enumerate(rows):
+            if j not in left or j not in right:
+                continue
+            box = (x0 - poly_half, y - poly_half, x1 + poly_half, y + poly_half)
+            if not clear(box, tech.poly_endcap):
+                continue
+            element = Element(f"pj_{i}_{j}", [("GatPoly", box)], set(nets_both))
+            grid.arcs.append(Arc(element, (left[j], right[j])))
 
     # diffusion straps, each a choice of contact runs: a short run frees a
     # routing row, and the drawing checks M1.d on the merged net
@@ -388,6 +449,13 @@ def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LI
     if sorted(order) != sorted(nets):
         raise RouteError(f"{cell.name}: routing order {order} must name every stage and between once")
 
+    # A stage pass leaves room for the straps of the nets between stages,
+    # and the pass between stages for the straps of every stage's nets.
+    def reserved(nets, name):
+        if name != "between":
+            return nets["between"]
+        return sorted(net for stage, names in nets.items() if stage != "between" for net in names)
+
     # passes
     shapes, fixed, stats = {}, [], {}
     for number, name in enumerate(order):
@@ -395,7 +463,7 @@ def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LI
         try:
             routing = route(cell, devices, tech, conflict_limit, pin_access, row_pitch,
                             only=nets[name], window=window, fixed=fixed, supplies=number == 0,
-                            reserve=nets["between"] if window else ())
+                            reserve=reserved(nets, name))
         except RouteError as error:
             raise RouteError(f"pass {name} ({', '.join(nets[name]) or 'no net'}): {error}")
         stats[name] = dict(routing.stats, nets=nets[name])
@@ -516,9 +584,11 @@ def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, met
         model.Add(sum(choices) == use[net, pad_name])
         model.AddImplication(use[net, pad_name], use[net, grid.vertices[vertex].name])
         chosen.setdefault((net, vertex), []).extend(choices)
+    via_pitch = tech.via + tech.via_space
     for (net, vertex), choices in chosen.items():
         i, j = (int(v) for v in vertex.split("_")[1:])
-        above = chosen.get((net, f"m1_{i}_{j + 1}"), [])
+        above = [var for k in range(j + 1, len(grid.rows)) if grid.rows[k] - grid.rows[j] < via_pitch
+                 for var in chosen.get((net, f"m1_{i}_{k}"), [])]
         model.Add(sum(choices) + sum(above) <= 1)
     for options in grid.pads.values():
         for pad in options:
@@ -561,13 +631,63 @@ def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, met
     # ---- result ------------------------------------------------------------
     used = {(net, element.name) for element in elements(grid) for net in element.nets
             if (net, element.name) in use and solver.Value(use[net, element.name])}
-    kept = prune_branches(grid, reachable(grid, used))
+    kept = prune_branches(grid, prune_loops(grid, reachable(grid, used)))
     shapes = {}
     for element in elements(grid):
         for net in element.nets:
             if (net, element.name) in kept:
                 shapes.setdefault(net, []).extend(element.shapes)
     return Routing(cell.name, shapes, stats)
+
+
+# Arcs that a loop may lose, poly first, then Metal2. Metal1 loops stay:
+# the drawing closes gaps under M1.b within a net, so taking a Metal1 arc
+# out changes little but the shapes of cells already signed off.
+LOOP_ORDER = ("pj_", "pv_", "pa_", "w2_", "via")
+
+
+def prune_loops(grid, kept):
+    """Take away, net by net, every arc whose net stays joined without it:
+    the routing is found without an objective, and its loops carry no
+    signal but add poly, Metal2 and capacitance."""
+    kept = set(kept)
+    for net in sorted({key[0] for key in kept}):
+        anchors = set(grid.terminals.get(net, []))
+        anchors |= {v for v, pads in grid.pads.items() if any((net, p.name) in kept for p in pads)}
+        arcs = [arc for arc in grid.arcs if (net, arc.element.name) in kept]
+        rank = {prefix: index for index, prefix in enumerate(LOOP_ORDER)}
+
+        def order(arc):
+            prefix = next((p for p in LOOP_ORDER if arc.element.name.startswith(p)), "")
+            return (rank.get(prefix, len(LOOP_ORDER)), arc.element.name)
+
+        for arc in sorted(arcs, key=order):
+            if not arc.element.name.startswith(LOOP_ORDER):
+                continue
+            kept.discard((net, arc.element.name))
+            if not joined(arcs, net, kept, anchors):
+                kept.add((net, arc.element.name))
+    return kept
+
+
+def joined(arcs, net, kept, anchors):
+    """Whether the kept arcs of a net join all its anchors."""
+    adjacent = {}
+    for arc in arcs:
+        if (net, arc.element.name) in kept:
+            a, b = arc.ends
+            adjacent.setdefault(a, []).append(b)
+            adjacent.setdefault(b, []).append(a)
+    anchors = sorted(anchors)
+    if not anchors:
+        return True
+    seen, stack = {anchors[0]}, [anchors[0]]
+    while stack:
+        for other in adjacent.get(stack.pop(), []):
+            if other not in seen:
+                seen.add(other)
+                stack.append(other)
+    return all(anchor in seen for anchor in anchors)
 
 
 def prune_branches(grid, kept):
