@@ -205,15 +205,12 @@ MACRO hdffg
       RECT 6.625 3.055 6.815 3.245 ;
     LAYER Metal2 ;
       RECT 4.7 0.485 4.9 3.295 ;
-      RECT 1.82 0.53 2.02 3.295 ;
-      RECT 2.78 0.53 2.98 3.085 ;
-      RECT 6.14 0.53 6.34 3.295 ;
-      RECT 6.62 0.81 6.82 1.53 ;
+      RECT 2.78 0.695 2.98 3.085 ;
+      RECT 6.14 0.695 6.34 3.295 ;
+      RECT 1.82 0.905 2.02 3.295 ;
       RECT 3.26 1.115 3.46 2.455 ;
       RECT 5.18 1.115 5.38 2.665 ;
       RECT 7.58 1.115 7.78 2.665 ;
-      RECT 8.54 1.16 8.74 3.25 ;
-      RECT 5.66 1.37 5.86 2.62 ;
       RECT 6.62 1.745 6.82 3.295 ;
   END
 END hdffg

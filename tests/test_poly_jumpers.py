@@ -5,7 +5,8 @@
 from assuredgates import template
 from assuredgates.layout import Devices, Gate
 from assuredgates.netlist import Cell
-from assuredgates.route.model import Arc, Element, Grid, build_grid, distance, prune_loops
+from assuredgates.route.model import (Arc, Element, Grid, build_grid, distance, keep,
+                                      prune_loops)
 
 TECH = template.tech()
 HALF = TECH.gate_length // 2
@@ -79,3 +80,17 @@ def test_a_jumper_that_joins_is_kept():
     grid.terminals = {"ck": ["a", "b"]}
     grid.arcs = [Arc(Element("pj_0_1", [], {"ck"}), ("a", "b"))]
     assert prune_loops(grid, {("ck", "pj_0_1")}) == {("ck", "pj_0_1")}
+
+
+def test_poly_nodes_left_alone_by_a_pruned_jumper_are_not_drawn():
+    grid = Grid([], [])
+    grid.terminals = {"ck": ["a", "b"]}
+    for name in ("p1_0_1", "p1_1_1", "m1_0_1"):
+        grid.vertices[name] = Element(name, [], {"ck"})
+    grid.arcs = [Arc(Element("pa_0n", [], {"ck"}), ("a", "p1_0_1")),
+                 Arc(Element("pj_0_1", [], {"ck"}), ("p1_0_1", "p1_1_1")),
+                 Arc(Element("pa_1p", [], {"ck"}), ("p1_1_1", "b")),
+                 Arc(Element("h_0_1", [], {"ck"}), ("a", "m1_0_1")),
+                 Arc(Element("h_1_1", [], {"ck"}), ("m1_0_1", "b"))]
+    used = {("ck", name) for name in grid.vertices} | {("ck", arc.element.name) for arc in grid.arcs}
+    assert sorted(name for _, name in keep(grid, used)) == ["h_0_1", "h_1_1", "m1_0_1"]

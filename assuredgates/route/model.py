@@ -631,13 +631,20 @@ def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, met
     # ---- result ------------------------------------------------------------
     used = {(net, element.name) for element in elements(grid) for net in element.nets
             if (net, element.name) in use and solver.Value(use[net, element.name])}
-    kept = prune_branches(grid, prune_loops(grid, reachable(grid, used)))
+    kept = keep(grid, used)
     shapes = {}
     for element in elements(grid):
         for net in element.nets:
             if (net, element.name) in kept:
                 shapes.setdefault(net, []).extend(element.shapes)
     return Routing(cell.name, shapes, stats)
+
+
+def keep(grid, used):
+    """The used elements that carry signal: joined to a terminal, in no
+    poly or Metal2 loop, and on no dangling branch."""
+    kept = prune_loops(grid, reachable(grid, used))
+    return prune_branches(grid, reachable(grid, kept))
 
 
 # Arcs that a loop may lose, poly first, then Metal2. Metal1 loops stay:
