@@ -194,10 +194,65 @@ def test_no_device(tmp_path):
         run(cases.no_device(tmp_path / "case.gds"))
 
 
-def test_storage_pairs_not_measured_fail(tmp_path):
+# ---- storage spacing -----------------------------------------------------
+
+STORED = "  hdffg:  [[m, s], [m, sb], [mb, s], [mb, sb]]"
+
+
+def storage(tmp_path, t_gap, s_gap, pairs, schematic=cases.STORAGE_SCHEMATIC):
+    """The storage case with its pairs in a copy of hard.yaml."""
     rules = tmp_path / "hard.yaml"
-    rules.write_text(RULES.read_text().replace("storage_nodes: {}", "storage_nodes:\n  case: [[m1, s1]]"))
-    with pytest.raises(HardenError, match="storage-spacing rule is not measured"):
+    text = RULES.read_text()
+    assert STORED in text, "hard.yaml's storage_nodes line has moved"
+    rules.write_text(text.replace(STORED, f"  case: {pairs}"))
+    (tmp_path / "case.spice").write_text(schematic)
+    gds = cases.storage(tmp_path / "case.gds", t_gap, s_gap)
+    return check(gds, rules, top="case", schematic=tmp_path / "case.spice")
+
+
+@pytest.mark.parametrize("gap, verdict", [(1500, "pass"), (1495, "fail")])
+def test_storage_pair_at_and_past_the_limit(tmp_path, gap, verdict):
+    report = storage(tmp_path, gap, 2000, "[[m, t]]")
+    assert report["storage_spacing"]["verdict"] == verdict
+    assert report["storage_spacing"]["worst_um"] == pytest.approx(gap / 1000, abs=1e-6)
+    assert bool(report["failures"]) == (verdict == "fail")
+
+
+@pytest.mark.parametrize("pairs", ["[[m, s], [m, t]]", "[[m, t], [m, s]]"])
+@pytest.mark.parametrize("t_gap, s_gap, nearer", [(1600, 1290, "t"), (1800, 1080, "s")])
+def test_storage_takes_the_nearer_pair(tmp_path, pairs, t_gap, s_gap, nearer):
+    # m to t is t_gap, m to s is 420 + s_gap: 1600 and 1710, or 1800 and 1500.
+    report = storage(tmp_path, t_gap, s_gap, pairs)["storage_spacing"]
+    assert report["place"]["pair"] == ["m", nearer]
+    assert report["worst_um"] == pytest.approx(min(t_gap, 420 + s_gap) / 1000, abs=1e-6)
+
+
+@pytest.mark.parametrize("pairs, schematic, message", [
+    ("[[m, nokit]]", cases.STORAGE_SCHEMATIC,                            "nokit is no net"),
+    ("[[m, g1]]",    cases.STORAGE_SCHEMATIC,                            "g1 has no drain diffusion"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("w=0.6u", "w=0.7u"), "does not match"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("XMM  m", "XMM  nokit"), "m can't be found"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("lv_nmos", "lv_res", 1),  "not a MOS device line"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("w=0.6u", "w=six", 1), "not in um"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("case", "other"),     "no subcircuit case"),
+])
+def test_storage_net_that_cant_be_named_fails(tmp_path, pairs, schematic, message):
+    with pytest.raises(HardenError, match=message):
+        storage(tmp_path, 1600, 1290, pairs, schematic)
+
+
+def test_storage_without_schematic_fails(tmp_path):
+    rules = tmp_path / "hard.yaml"
+    rules.write_text(RULES.read_text().replace(STORED, "  case: [[m, t]]"))
+    with pytest.raises(HardenError, match="schematic missing"):
+        check(cases.storage(tmp_path / "case.gds", 1600, 1290), rules, top="case")
+
+
+@pytest.mark.parametrize("entry", ["[m, s]", "[[m]]", "[[m, 1]]", "[]"])
+def test_storage_pairs_that_are_not_pairs_fail(tmp_path, entry):
+    rules = tmp_path / "hard.yaml"
+    rules.write_text(RULES.read_text().replace(STORED, f"  case: {entry}"))
+    with pytest.raises(HardenError, match="not a list of net pairs"):
         run(cases.plain(tmp_path / "case.gds"), rules)
 
 

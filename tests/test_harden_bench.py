@@ -59,18 +59,25 @@ def test_device_mismatch_fails(own, extracted):
 
 # ---- worst over cells ----------------------------------------------------
 
-def report(cell, tap, spacing, bent):
-    return {"cell": cell, "tap_distance": {"margin_um": tap},
-            "np_spacing": {"margin_um": spacing}, "straight_gates": {"count": bent}}
+def report(cell, tap, spacing, bent, storage=None):
+    stored = {"pairs": [], "why": "none"} if storage is None else {"pairs": [{}], "margin_um": storage}
+    return {"cell": cell, "tap_distance": {"margin_um": tap}, "np_spacing": {"margin_um": spacing},
+            "straight_gates": {"count": bent}, "storage_spacing": stored}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_cells_in_both_orders(order):
-    reports = [report("first", -0.01, 0.2, 1), report("second", 0.05, -0.1, 2)][::order]
+    reports = [report("first", -0.01, 0.2, 1, 0.3), report("second", 0.05, -0.1, 2),
+               report("third", 0.1, 0.1, 0, -0.02)][::order]
     worst = bench.worst(reports)
     assert worst["worst_tap_margin_um"] == (-0.01, "first")
     assert worst["worst_np_margin_um"] == (-0.1, "second")
     assert worst["bent_gates"] == (3, None)
+    assert worst["worst_storage_margin_um"] == (-0.02, "third")
+
+
+def test_no_storage_figure_without_a_flop():
+    assert "worst_storage_margin_um" not in bench.worst([report("gate", 0.1, 0.1, 0)])
 
 
 def test_small_violation_prints_negative():
@@ -85,7 +92,7 @@ def project(tmp_path, cells=("case",)):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "assuredgates.toml").write_text(
         "[library]\ncells = [" + ", ".join(f'"{c}"' for c in cells) + "]\n"
-        'layout = "build/gds/{cell}.gds"\n')
+        'layout = "build/gds/{cell}.gds"\nschematic = "cells/{cell}.spice"\n')
     (tmp_path / "hard.yaml").write_text((ROOT / "hard.yaml").read_text())
     (tmp_path / "build" / "gds").mkdir(parents=True)
     return tmp_path
@@ -103,6 +110,21 @@ def test_bench_prints_the_spec_figures(tmp_path, monkeypatch, capsys):
     assert "worst_np_margin_um = 0.049\n" in printed
     assert "bent_gates = 0\n" in printed
     assert (root / "build" / "hard" / "case.json").is_file()
+
+
+def test_bench_prints_the_storage_figure_of_a_flop(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    rules = root / "hard.yaml"
+    rules.write_text(rules.read_text().replace("  hdffg:  [[m, s], [m, sb], [mb, s], [mb, sb]]",
+                                               "  case: [[m, s], [m, t]]"))
+    (root / "cells").mkdir()
+    (root / "cells" / "case.spice").write_text(layouts.STORAGE_SCHEMATIC)
+    layouts.storage(root / "build" / "gds" / "case.gds", 1495, 1290)
+    monkeypatch.chdir(root)
+    assert bench.main(["--netlist", str(netlist_file(tmp_path, netlists.STORAGE))]) == 0
+    printed = capsys.readouterr().out
+    assert "storage_margin_um_case = -0.005\n" in printed
+    assert "worst_storage_margin_um = -0.005\n" in printed
 
 
 def test_bench_fails_when_netlist_and_library_differ(tmp_path, monkeypatch, capsys):

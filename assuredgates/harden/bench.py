@@ -21,7 +21,8 @@ MODELS  = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 # ---- configuration -------------------------------------------------------
 
 def library(config):
-    """Cell names and the layout path pattern of the configuration."""
+    """Cell names and the layout and schematic path patterns of the
+    configuration."""
     try:
         with Path(config).open("rb") as file:
             data = tomllib.load(file)
@@ -35,7 +36,10 @@ def library(config):
         raise HardenError(f"{config}: [library] cells is not a list of names")
     if not (isinstance(layout, str) and "{cell}" in layout):
         raise HardenError(f"{config}: [library] layout is not a path with {{cell}}")
-    return cells, layout
+    schematic = section.get("schematic")
+    if not (isinstance(schematic, str) and "{cell}" in schematic):
+        raise HardenError(f"{config}: [library] schematic is not a path with {{cell}}")
+    return cells, layout, schematic
 
 
 # ---- extracted netlist ---------------------------------------------------
@@ -115,11 +119,18 @@ def worst(reports):
     """Least margins over the cells, with the cell, and the bent-gate total."""
     tap = min(reports, key=lambda report: report["tap_distance"]["margin_um"])
     spacing = min(reports, key=lambda report: report["np_spacing"]["margin_um"])
-    return {
+    figures = {
         "worst_tap_margin_um": (tap["tap_distance"]["margin_um"], tap["cell"]),
         "worst_np_margin_um":  (spacing["np_spacing"]["margin_um"], spacing["cell"]),
         "bent_gates":          (sum(report["straight_gates"]["count"] for report in reports), None),
     }
+
+    # only the flops have storage pairs
+    flops = [report for report in reports if report["storage_spacing"]["pairs"]]
+    if flops:
+        storage = min(flops, key=lambda report: report["storage_spacing"]["margin_um"])
+        figures["worst_storage_margin_um"] = (storage["storage_spacing"]["margin_um"], storage["cell"])
+    return figures
 
 
 # ---- main ----------------------------------------------------------------
@@ -134,7 +145,7 @@ def main(argv=None):
     try:
         if not args.netlist:
             raise HardenError("no extracted netlist: give --netlist or run under signoff")
-        cells, layout = library(args.config)
+        cells, layout, schematic = library(args.config)
         extracted = extracted_devices(args.netlist)
         if sorted(extracted) != sorted(cells):
             raise HardenError(f"the extracted netlist holds {sorted(extracted)}, "
@@ -143,7 +154,8 @@ def main(argv=None):
         # each cell
         reports = []
         for cell in cells:
-            report = check(layout.replace("{cell}", cell), RULES, top=cell)
+            report = check(layout.replace("{cell}", cell), RULES, top=cell,
+                           schematic=schematic.replace("{cell}", cell))
             write_report(report, Path(REPORTS) / f"{cell}.json")
             compare_devices(report, extracted[cell])
             if report["tap_distance"]["verdict"] == "undecided":
@@ -159,13 +171,16 @@ def main(argv=None):
         print(f"tap_margin_um_{cell} = {figure(report['tap_distance']['margin_um'])}")
         print(f"np_margin_um_{cell} = {figure(report['np_spacing']['margin_um'])}")
         print(f"bent_gates_{cell} = {report['straight_gates']['count']}")
+        if report["storage_spacing"]["pairs"]:
+            print(f"storage_margin_um_{cell} = {figure(report['storage_spacing']['margin_um'])}")
 
     # library figures of the locked spec rows
     for name, (value, cell) in worst(reports).items():
         print(f"{name} = {figure(value)}")
         if cell:
             print(f"* {name} from {cell}")
-    print("* worst_storage_margin_um not measured: no flop with storage pairs is built")
+    if not any(report["storage_spacing"]["pairs"] for report in reports):
+        print("* worst_storage_margin_um not measured: no cell has storage pairs in hard.yaml")
     return 0
 
 

@@ -66,8 +66,76 @@ def read_rules(path):
         pairs = {}
     if not isinstance(pairs, dict):
         raise HardenError(f"{path}: storage_nodes is not a mapping of cell to pairs")
-    rules["storage_nodes"] = pairs
+    for cell, listed in pairs.items():
+        if not (isinstance(listed, list) and listed and all(
+                isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, str) for n in pair)
+                for pair in listed)):
+            raise HardenError(f"{path}: storage_nodes of {cell} is not a list of net pairs")
+    rules["storage_nodes"] = {cell: [tuple(pair) for pair in listed] for cell, listed in pairs.items()}
     return rules
+
+
+# ---- schematic -----------------------------------------------------------
+
+def read_schematic(path, name):
+    """The cell's subcircuit as a klayout.db netlist of 4-terminal MOS
+    devices, for NetlistComparer to name the layout's nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise HardenError(f"schematic missing: {path}")
+    netlist = db.Netlist()
+    classes = {}
+    for kind in ("NMOS", "PMOS"):
+        classes[kind] = db.DeviceClassMOS4Transistor()
+        classes[kind].name = kind
+        netlist.add(classes[kind])
+    circuit, nets, ports = None, {}, None
+
+    def net(name):
+        if name not in nets:
+            nets[name] = circuit.create_net(name)
+        return nets[name]
+
+    lines = path.read_text().replace("\n+", " ").splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) >= 2 and words[1] == name:
+            circuit = db.Circuit()
+            circuit.name = name
+            netlist.add(circuit)
+            ports = words[2:]
+            continue
+        if circuit is None:
+            continue
+        if head == ".ends":
+            break
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        model = plain[5].lower() if head.startswith("x") and len(plain) >= 6 else ""
+        kind = "NMOS" if model.endswith("nmos") else "PMOS" if model.endswith("pmos") else None
+        if kind is None or "w" not in parameters or "l" not in parameters:
+            raise HardenError(f"{path}, line {number}: not a MOS device line: {line.strip()}")
+        device = circuit.create_device(classes[kind], plain[0])
+        for terminal, node in zip(("D", "G", "S", "B"), plain[1:5]):
+            device.connect_terminal(terminal, net(node))
+        for key in ("w", "l"):
+            device.set_parameter(key.upper(), micrometres(parameters[key], path, number))
+    if circuit is None:
+        raise HardenError(f"{path}: no subcircuit {name}")
+    for port in ports:
+        pin = circuit.create_pin(port)
+        circuit.connect_pin(pin, net(port))
+    return netlist, nets
+
+
+def micrometres(text, path, number):
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(u?)", text)
+    if not match:
+        raise HardenError(f"{path}, line {number}: length {text!r} is not in um")
+    return float(match.group(1)) if match.group(2) else float(match.group(1)) * 1e6
 
 
 # ---- kit -----------------------------------------------------------------
@@ -156,6 +224,8 @@ class Extracted:
         self.drains = []        # (kind, net name, Region)
         self.device_count = 0
         self.devices = []       # (n or p, W um, L um)
+        self.netlist = None     # klayout.db netlist of the layout
+        self.extractor = None   # the LayoutToNetlist that owns it
 
 
 def flat_regions(result, layout, cell, numbers):
@@ -217,7 +287,10 @@ def extract(layout, cell, numbers):
     l2n.connect_global(bulk, "SUBSTRATE")
     l2n.extract_netlist()
 
+    # Keep the extractor: the netlist is its own and goes with it.
     result = Extracted()
+    result.extractor = l2n
+    result.netlist = l2n.netlist()
     flat_regions(result, layout, cell, numbers)
 
     # nets that touch a tap are supplies
@@ -317,6 +390,55 @@ def measure_np(extracted, limit, dbu):
     }
 
 
+# ---- rule: storage spacing -----------------------------------------------
+
+def measure_storage(extracted, cell_name, pairs, schematic, limit, dbu):
+    """Least distance between the drain diffusion of each storage pair,
+    with the schematic's net names put on the layout by NetlistComparer."""
+    reference, nets = read_schematic(schematic, cell_name)
+    layout = extracted.netlist.dup()
+    layout.make_top_level_pins()
+    layout.combine_devices()
+    reference.combine_devices()
+    cross = db.NetlistCrossReference()
+    if not db.NetlistComparer().compare(layout, reference, cross):
+        raise HardenError(f"the layout does not match {Path(schematic).name}, so its storage "
+                          f"nets can't be named")
+
+    # drain boxes of each named net
+    drains = {}
+    for kind, name, region in extracted.drains:
+        drains.setdefault(name, db.Region()).insert(region)
+    found = {}
+    for net_name in sorted({name for pair in pairs for name in pair}):
+        if net_name not in nets:
+            raise HardenError(f"storage net {net_name} is no net of {cell_name}'s schematic")
+        other = cross.other_net_for(nets[net_name])
+        if other is None:
+            raise HardenError(f"storage net {net_name} can't be found: no layout net matches it")
+        region = drains.get(other.expanded_name())
+        if region is None or region.is_empty():
+            raise HardenError(f"storage net {net_name} has no drain diffusion in the layout")
+        found[net_name] = boxes(region.merged())
+
+    # each pair, nearest first
+    measured = []
+    for first, second in pairs:
+        distance, (x, y) = least_distance(found[first], found[second])
+        measured.append({"pair": [first, second], "distance_um": round(distance * dbu, 6),
+                         "x_um": round(x * dbu, 4), "y_um": round(y * dbu, 4)})
+    measured.sort(key=lambda item: (item["distance_um"], item["pair"]))
+    worst = measured[0]
+    return {
+        "limit_um":  limit,
+        "pairs":     measured,
+        "worst_um":  worst["distance_um"],
+        "margin_um": round(worst["distance_um"] - limit, 6) + 0.0,
+        "verdict":   "fail" if worst["distance_um"] < limit - EPSILON * dbu else "pass",
+        "place":     {"pair": worst["pair"], "x_um": worst["x_um"], "y_um": worst["y_um"]},
+    }
+
+
 # ---- rule: straight gates ------------------------------------------------
 
 def straight_extension(gate, poly, activ):
@@ -412,19 +534,15 @@ def measure_gates(extracted, endcap, dbu):
 
 # ---- check ---------------------------------------------------------------
 
-def check(gds, rules_path, top=None):
-    """Every rule on one cell; raises HardenError on an unreadable input."""
+def check(gds, rules_path, top=None, schematic=None):
+    """Every rule on one cell; raises HardenError on an unreadable input.
+    The schematic names the storage nets, by default cells/CELL.spice
+    beside the rules file."""
     rules = read_rules(rules_path)
     numbers = kit_layers()
     endcap = kit_endcap()
     layout, cell = read_layout(gds, top)
     dbu = layout.dbu
-
-    # Storage pairs need the schematic's net names, which this checker
-    # does not map yet; a named pair must not pass unmeasured.
-    if cell.name in rules["storage_nodes"]:
-        raise HardenError(f"{cell.name}: storage pairs are named, and the storage-spacing "
-                          f"rule is not measured by this checker yet")
 
     extracted = extract(layout, cell, numbers)
     if extracted.device_count == 0:
@@ -436,6 +554,12 @@ def check(gds, rules_path, top=None):
         tap = measure_tap(extracted, rules["tap_distance_um"], dbu)
         spacing = measure_np(extracted, rules["np_spacing_um"], dbu)
         gates = measure_gates(extracted, endcap, dbu)
+        storage = {"pairs": [], "why": "no storage pair named for this cell"}
+        if cell.name in rules["storage_nodes"]:
+            if schematic is None:
+                schematic = Path(rules_path).parent / "cells" / f"{cell.name}.spice"
+            storage = measure_storage(extracted, cell.name, rules["storage_nodes"][cell.name],
+                                      schematic, rules["storage_spacing_um"], dbu)
     except HardenError as error:
         raise HardenError(f"{cell.name}: {error}")
 
@@ -447,6 +571,10 @@ def check(gds, rules_path, top=None):
         failures.append(f"tap distance {tap['worst_um']:.3f} um over {tap['limit_um']:.2f} um")
     if spacing["verdict"] == "fail":
         failures.append(f"n-p spacing {spacing['worst_um']:.3f} um under {spacing['limit_um']:.2f} um")
+    if storage.get("verdict") == "fail":
+        pair = storage["place"]["pair"]
+        failures.append(f"storage pair {pair[0]}-{pair[1]} {storage['worst_um']:.3f} um "
+                        f"under {storage['limit_um']:.2f} um")
     if rules["straight_gates"] and gates["count"]:
         failures.append(f"{gates['bent']} bent gates and {gates['stray']} stray poly "
                         f"within Gat.c of device diffusion")
@@ -459,7 +587,7 @@ def check(gds, rules_path, top=None):
         "tap_distance":   tap,
         "np_spacing":     spacing,
         "straight_gates": gates,
-        "storage_spacing": {"pairs": 0, "why": "no storage pair named for this cell"},
+        "storage_spacing": storage,
         "failures":       failures,
     }
 
@@ -475,6 +603,11 @@ def write_report(report, path):
 def summary(report):
     tap, spacing, gates = report["tap_distance"], report["np_spacing"], report["straight_gates"]
     verdict = "FAIL" if report["failures"] else "PASS"
+    storage = report["storage_spacing"]
+    pairs = ""
+    if storage["pairs"]:
+        pairs = (f", storage {storage['worst_um']:.3f} um (margin {storage['margin_um']:+.3f}, "
+                 f"{'-'.join(storage['place']['pair'])})")
     return (f"{report['cell']}: {verdict}  tap {tap['worst_um']:.3f} um (margin {tap['margin_um']:+.3f}), "
             f"n-p {spacing['worst_um']:.3f} um (margin {spacing['margin_um']:+.3f}), "
-            f"bent gates {gates['bent']} of {gates['gates']}, stray poly {gates['stray']}")
+            f"bent gates {gates['bent']} of {gates['gates']}, stray poly {gates['stray']}{pairs}")

@@ -25,3 +25,14 @@ NO_WIDTH = PLAIN.replace(" w=0.47u", "")
 NO_ENDS = PLAIN.replace(".ends\n", "")
 
 NO_SUBCIRCUIT = "* nothing here\n"
+
+# The storage case of hard_layouts.py: three NMOS and one PMOS.
+STORAGE = """\
+* case, extracted by Magic
+.subckt case t m s y1 x y2 VSS VDD
+X0 t g1 y1 VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.6u l=0.13u
+X1 m g2 x VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.6u l=0.13u
+X2 s g3 y2 VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.6u l=0.13u
+X3 a g4 b VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.9u l=0.13u
+.ends
+"""

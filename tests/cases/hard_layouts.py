@@ -99,6 +99,45 @@ def two_pairs(path, first_gap, second_gap):
     return sketch.write(path)
 
 
+# ---- storage pairs ---------------------------------------------------------
+
+# Schematic of storage(): the pieces are named by labels, the gates and
+# the PMOS by the comparer alone.
+STORAGE_SCHEMATIC = """\
+* three NMOS in a row and one PMOS, for the storage-spacing tests
+.subckt case t m s y1 x y2 VSS VDD
+XMT  y1  g1  t   VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+XMM  m   g2  x   VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+XMS  s   g3  y2  VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+XMP  a   g4  b   VDD  sg13_lv_pmos  w=0.9u  l=0.13u
+.ends case
+"""
+
+
+def label(sketch, x, y, text):
+    """A contact, its Metal1 and a Metal1 label at (x, y)."""
+    sketch.add("Cont", x - 80, y - 80, x + 80, y + 80)
+    sketch.add("Metal1", x - 130, y - 130, x + 130, y + 130)
+    layer = sketch.layout.layer(*sketch.numbers["text1"])
+    sketch.cell.shapes(layer).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def storage(path, t_gap, s_gap):
+    """NMOS t, m and s in a row: the t drain lies t_gap left of the m
+    drain, and the s drain 420 + s_gap right of it."""
+    sketch = framed()
+    label(sketch, 3000, 0, "VSS")
+    label(sketch, 3000, HEIGHT, "VDD")
+    x = 200
+    for left, right, gap in (("y1", "t", t_gap), ("m", "x", s_gap), ("s", "y2", 0)):
+        sketch.nmos(x, 600, 1200)
+        label(sketch, x + 145, 900, left)
+        label(sketch, x + 565, 900, right)
+        x += 710 + gap
+    sketch.pmos(5000, 2400, 3300)
+    return sketch.write(path)
+
+
 # ---- gates ---------------------------------------------------------------
 
 def head(path, distance, heads=1, turned=False):
