@@ -56,7 +56,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        fails every logic item.
      - hdffg gets a ``vectors`` sequence that moves A only while CLK is low;
        its constraint arcs carry 'tool:' rows and an own check stands in.
-     - Not yet run: the hdffg issue, with its characterisation (stage 4).
+     - hdffg's [[cell]] vectors move A only while CLK is low, and logic
+       passes at typ and slow on them (17 steps each) in ``signoff run``;
+       tests/test_flop_vectors.py holds the sequence to R3. The constraint
+       arcs wait for hdffg's characterisation.
    * - R4
      - high
      - signoff refuses hdffor's leading-edge D setup, and hdffg's A fall hold
@@ -73,9 +76,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The flops use clocked inverters between stages; the spacing is a
        straight-line distance across rows, between pairs named in
        hard.yaml.
-     - hdffg uses clocked inverters only; its placement report gives the
-       nearest storage pair, mb and s, 1.500 um apart, at
-       storage_spacing_um. The checker measures it in the next flop issue.
+     - hdffg uses clocked inverters only. ``asg harden hdffg`` measures
+       its nearest storage pair, mb and s, 1.500 um apart, as its placement
+       report gives, and the locked storage_spacing row passes in
+       ``signoff run``. hdffor is not drawn yet.
    * - R6
      - high
      - Four full block flows on 2 cores take up to 36 minutes against 14 in
@@ -150,8 +154,9 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        only; ``asg block`` fails on any path to A launched at the leading
        edge, block inputs included, and the datasheet states it as a
        condition of use. On signoff/pending as plan:review:S1.
-     - Not yet run: hdffg is not built; the hdffg issue (stage 4) and
-       ``asg block`` (stage 5).
+     - The cells datasheet, Section 6, states trailing-edge launch of A as
+       a condition of use of hdffg. ``asg block`` is not built yet (stage
+       5).
    * - S2 (second review)
      - high
      - hdffor loses the race to a falling D, Q rises for up to half a cycle

@@ -147,8 +147,13 @@ Each rule is measured as follows.
   GatPoly off every straight line and closer than Gat.c to any other
   device diffusion counts once as stray poly. The figure bent_gates is
   bent gates plus stray poly.
-* **Storage spacing.** Not measured yet. A cell with storage pairs in
-  hard.yaml fails the checker, so that no pair passes unmeasured.
+* **Storage spacing.** The least distance between the drain diffusion of
+  the two nets of each storage pair that hard.yaml names for the cell. The
+  pairs are named by schematic net. The checker reads the cell's schematic
+  into a klayout.db netlist, and klayout.db's NetlistComparer matches it to
+  the extracted layout, which names the layout's nets. A layout that
+  doesn't match its schematic, a pair net that is no net of the schematic,
+  and a net with no drain diffusion all fail as unreadable.
 
 The hardening bench of signoff/assuredgates.toml runs the checker on every
 cell of [library] and prints the figures of the locked spec rows. It takes
@@ -156,8 +161,13 @@ the least margin over the cells and the sum of bent_gates. It also reads
 the netlists that signoff extracts, and fails unless the checker finds the
 same transistors, by width and length, in every cell.
 
-Two layouts of tests/cases/hard_layouts.py check the distance against a
-hand calculation. In the first, a drain corner lies 0.822 um right of the
+The storage case of tests/cases/hard_layouts.py puts three NMOS in a row
+with their drains labelled, so that the figure is the gap as drawn. A pair
+1.495 um apart fails, one at 1.500 um passes, and of two pairs at unequal
+distances the nearer is the worst in either order of listing.
+
+Two layouts of tests/cases/hard_layouts.py check the tap distance against
+a hand calculation. In the first, a drain corner lies 0.822 um right of the
 end of a tap and 1.096 um above it, 1.370 um by the 3-4-5 triangle. In the
 second, the farthest point lies midway between two taps at no corner of
 the drain, at 1.193 um. The checker gives both within 1 nm.
@@ -230,6 +240,11 @@ against the cell's gate count.
      - 0.625
      - 11 of 20
      - 1
+
+hdffg's storage pairs measure 1.500 um for mb and s, 2.875 um for m and s,
+2.915 um for mb and sb and 4.290 um for m and sb in ``asg harden hdffg``,
+the same four distances that its placement report gives. The kit's flops
+are not measured for storage spacing: hard.yaml names no pair for them.
 
 Every kit cell of Table 3 breaks the tap rule and the n-p rule. Its worst
 drain lies 0.05 to 0.325 um past tap_distance_um, and its rows lie 0.04 to
