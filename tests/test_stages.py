@@ -8,8 +8,8 @@ import pytest
 
 from assuredgates import netlist, template
 from assuredgates.place.model import Finger, PlaceError
-from assuredgates.place.stages import (Oriented, Stage, fixed_storage, join, least_gap, port_sides,
-                                       read_stages)
+from assuredgates.place.stages import (Oriented, Stage, fixed_storage, input_pins, join, least_gap,
+                                       passing, port_sides, read_stages)
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = (490, 3300)          # NMOS bottom and PMOS top, nm
@@ -136,6 +136,28 @@ def test_port_sides_of_hdffg():
     assert slave == {"ck": {"left"}, "ckb": {"left"}, "m": {"left"}, "Q": {"right"}}
 
 
+def hdffor():
+    return netlist.read_cell(ROOT / "cells" / "hdffor.spice", "hdffor")
+
+
+def test_a_pin_of_two_stages_leaves_each_toward_the_other():
+    stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
+    assert port_sides(hdffor(), stages, 0)["D"] == {"right"}
+    assert port_sides(hdffor(), stages, 1)["D"] == {"left"}
+
+
+def test_nets_that_pass_over_a_stage():
+    stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
+    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["m"], []]
+    stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
+    assert [passing(hdffg(), stages, index) for index in range(3)] == [[], [], []]
+
+
+def test_input_pins_are_the_ports_on_gates_alone():
+    assert input_pins(hdffg()) == ["A", "CLK", "D"]
+    assert input_pins(hdffor()) == ["CLK", "D"]
+
+
 def test_an_output_of_the_first_stage_goes_left():
     cell = hdffg()
     stages = [Stage("slave", [d.name for d in cell.devices if "_S" in d.name or "_Q" in d.name]),
@@ -227,3 +249,44 @@ def test_lanes_cap_the_nets_over_each_boundary(tmp_path, spare):
         assert spare < 0 and "infeasible" in str(error)
         return
     assert most_crossing(capped, sides) <= limit
+
+
+def most_over_a_pin(placement, sides, pin):
+    """Most nets that pass over a gate column of pin, as the model counts."""
+    slots, columns = {}, []
+    for k, column in enumerate(placement.columns):
+        for kind in ("n", "p"):
+            if column[kind] is not None:
+                finger = placement.fingers[column[kind]["finger"]]
+                if finger.gate == pin:
+                    columns.append(k)
+                for net in (finger.drain, finger.gate, finger.source):
+                    slots.setdefault(net, []).append(k)
+    counts = []
+    for k in columns:
+        count = 0
+        for net, places in slots.items():
+            if net in ("VDD", "VSS", pin) or net.startswith(("n1", "p1")):
+                continue
+            low = -1 if "left" in sides.get(net, ()) else min(places)
+            high = len(placement.columns) if "right" in sides.get(net, ()) else max(places)
+            count += low < k < high
+        counts.append(count)
+    return max(counts)
+
+
+@pytest.mark.parametrize("spare", [0, -1])
+def test_pin_lanes_cap_the_nets_over_a_pin_column(tmp_path, spare):
+    from assuredgates import rules
+    from assuredgates.place.model import place
+    cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
+    sides = {"y": {"right"}, "ck": {"left", "right"}, "ckb": {"left", "right"}}
+    free = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=9)
+    limit = most_over_a_pin(free, sides, "a") + spare
+    try:
+        capped = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=9,
+                       pins=["a"], pin_lanes=limit)
+    except PlaceError as error:
+        assert spare < 0 and "9 Metal1 lanes" in str(error)
+        return
+    assert most_over_a_pin(capped, sides, "a") <= limit

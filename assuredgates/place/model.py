@@ -153,13 +153,14 @@ def chain_order(fingers):
 # ---- model ---------------------------------------------------------------
 
 def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None,
-          split=False, sides=None, lanes=None):
+          split=False, sides=None, lanes=None, pins=(), pin_lanes=None):
     """The narrowest placement, proved optimal. rows, if given, fixes the
     NMOS bottom and PMOS top edges (nm), as a staged flop passes them.
     split lets a column hold two gate nets, cut in the channel, and then
     every series node must lie in one piece of diffusion. sides names the
-    edges, "left" or "right", where a stage's port nets leave it, and
-    lanes caps the nets that cross each column boundary."""
+    edges, "left" or "right", where a stage's port nets leave it, lanes
+    caps the nets that cross each column boundary, and pin_lanes the nets
+    that pass over the gate column of one of the cell's input pins."""
     sides = sides or {}
     fingers = fold(cell, tech, rules)
     fixed_rows = rows
@@ -342,7 +343,8 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                 model.Add(low == -1)
             if "right" in sides.get(net, ()):
                 model.Add(high == slots)
-            for b in range(slots - 1):
+            # boundary b lies right of slot b; -1 is the left edge
+            for b in range(-1, slots):
                 before = model.NewBoolVar(f"before_{net}_{b}")
                 after = model.NewBoolVar(f"after_{net}_{b}")
                 model.Add(low <= b).OnlyEnforceIf(before)
@@ -351,9 +353,26 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                 model.Add(high < b + 1).OnlyEnforceIf(after.Not())
                 crosses = model.NewBoolVar(f"cross_{net}_{b}")
                 model.Add(crosses >= before + after - 1)
-                crossing.setdefault(b, []).append(crosses)
-        for b, crosses in crossing.items():
-            model.Add(sum(crosses) <= lanes)
+                crossing.setdefault(b, {})[net] = crosses
+        for b in range(slots - 1):
+            model.Add(sum(crossing[b].values()) <= lanes)
+
+        # An input pin's two access points on one Metal2 track fill the
+        # middle of the channel at its gate column.
+        for pin in sorted(set(pins) & set(signal)):
+            gated = [f for f in fingers if f.gate == pin]
+            for k in range(slots):
+                here = model.NewBoolVar(f"pin_{pin}_{k}")
+                model.AddBoolOr([assign[f.name, k] for f in gated]).OnlyEnforceIf(here)
+                model.AddBoolAnd([assign[f.name, k].Not() for f in gated]).OnlyEnforceIf(here.Not())
+                over = []
+                for net in crossing[k]:
+                    if net == pin:
+                        continue
+                    passes = model.NewBoolVar(f"over_{net}_{k}")
+                    model.Add(passes >= crossing[k - 1][net] + crossing[k][net] - 1)
+                    over.append(passes)
+                model.Add(sum(over) <= pin_lanes).OnlyEnforceIf(here)
 
     gap = (p_top - wide_p // unit) - (n_bottom + wide_n // unit)
     inner_n = n_bottom + wide_n // unit
@@ -381,8 +400,12 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     # ---- solve -----------------------------------------------------------
     solver, status, stats = solve(model, conflict_limit)
     if status == cp_model.INFEASIBLE:
+        lanes_text = "" if lanes is None else f", with {lanes} Metal1 lanes a column boundary"
+        if lanes is not None and pins:
+            lanes_text += f" and {pin_lanes} over an input pin's column"
         raise PlaceError(f"{cell.name}: placement infeasible under hard.yaml "
-                         f"(np_spacing {rules.np_spacing} nm, tap_distance {rules.tap_distance} nm)")
+                         f"(np_spacing {rules.np_spacing} nm, tap_distance {rules.tap_distance} nm)"
+                         f"{lanes_text}")
     if status != cp_model.OPTIMAL:
         raise PlaceError(f"{cell.name}: placement not proved optimal within "
                          f"{conflict_limit} conflicts (status {solver.StatusName(status)})")

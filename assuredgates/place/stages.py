@@ -19,7 +19,9 @@ STAGE_KEYS = ("stages", "storage_pairs", "routing")
 
 # Metal1 lanes past a one-contact strap: rows 1.26 to 2.52 um on the
 # 0.21 um grid, every other row for two nets (M1.a plus M1.b is 0.34 um).
-LANES = 4
+# At an input pin's gate column its access points take the middle two.
+LANES     = 4
+PIN_LANES = 2
 
 
 # ---- stage file ----------------------------------------------------------
@@ -93,18 +95,34 @@ def stage_cell(cell, stage):
     return Cell(f"{cell.name}.{stage.name}", ports, devices)
 
 
+def input_pins(cell):
+    """The cell's pins that only drive gates, each of which needs access points."""
+    diffusion = {net for device in cell.devices for net in (device.drain, device.source)}
+    return sorted(set(cell.ports) - diffusion - set(SUPPLY_NETS))
+
+
+def stage_nets(cell, stage):
+    """Every net on a terminal of the stage's devices."""
+    return {net for device in cell.devices if device.name in stage.devices
+            for net in (device.drain, device.gate, device.source)}
+
+
+def passing(cell, stages, index):
+    """Nets of an earlier and a later stage that pass over this one."""
+    earlier = set().union(*(stage_nets(cell, stage) for stage in stages[:index]))
+    later = set().union(*(stage_nets(cell, stage) for stage in stages[index + 1:]))
+    return sorted((earlier & later) - stage_nets(cell, stages[index]) - set(SUPPLY_NETS))
+
+
 def port_sides(cell, stages, index):
     """Edges where each net of a stage leaves it: left to an earlier stage,
     right to a later one. An output pin of the first or last stage goes to
     the cell's edge: its drains join in Metal1 across the channel, a wall
-    that no other net can cross (review finding T2). Input pins have no
-    side."""
-    def nets(stage):
-        return {net for device in cell.devices if device.name in stage.devices
-                for net in (device.drain, device.gate, device.source)}
-    here = nets(stages[index]) - set(SUPPLY_NETS) - set(cell.ports)
-    earlier = set().union(*(nets(stage) for stage in stages[:index]))
-    later = set().union(*(nets(stage) for stage in stages[index + 1:]))
+    that no other net can cross (review finding T2). An input pin of one
+    stage alone has no side."""
+    here = stage_nets(cell, stages[index]) - set(SUPPLY_NETS)
+    earlier = set().union(*(stage_nets(cell, stage) for stage in stages[:index]))
+    later = set().union(*(stage_nets(cell, stage) for stage in stages[index + 1:]))
     sides = {}
     for net in sorted(here):
         if net in earlier:
@@ -363,8 +381,13 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
     # each stage alone
     options, fingers, stats = [], {}, {"rows_nm": list(rows), "stages": {}}
     for index, stage in enumerate(stages):
+        over = passing(cell, stages, index)
+        if len(over) >= LANES:
+            raise PlaceError(f"stage {stage.name}: {', '.join(over)} pass over it, "
+                             f"and only {LANES} Metal1 lanes cross a strap")
         placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True,
-                          sides=port_sides(cell, stages, index), lanes=LANES)
+                          sides=port_sides(cell, stages, index), lanes=LANES - len(over),
+                          pins=input_pins(cell), pin_lanes=PIN_LANES)
         placement.stats.pop("signature", None)
         stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
         regions = devices(placement, tech).regions
