@@ -287,3 +287,17 @@ def test_asg_harden_reads_kit_cells(tmp_path, monkeypatch, capsys):
 
     monkeypatch.delenv("PDK_ROOT")
     assert main(["--root", str(tmp_path), "harden", "--kit", "sg13g2_nand4_1"]) == 2
+
+
+def test_hard_yaml_names_the_stage_files_storage_pairs():
+    # The checker reads hard.yaml and the generator the stage file; they
+    # share no code (the architecture, Section 5), so hold them equal here.
+    from assuredgates import netlist
+    from assuredgates.place.stages import read_stages
+    from assuredgates.harden.checker import read_rules
+    named = read_rules(RULES)["storage_nodes"]
+    for stage_file in sorted((ROOT / "cells").glob("*.yaml")):
+        cell = netlist.read_cell(ROOT / "cells" / f"{stage_file.stem}.spice", stage_file.stem)
+        _, pairs, _ = read_stages(stage_file, cell)
+        if stage_file.stem in named:
+            assert sorted(named[stage_file.stem]) == sorted(pairs), stage_file.stem

@@ -4,12 +4,11 @@
 
 import argparse
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-from .checker import HardenError, check, write_report
+from .checker import HardenError, check, micrometres, write_report
 
 CONFIG  = "signoff/assuredgates.toml"
 RULES   = "hard.yaml"
@@ -43,15 +42,6 @@ def library(config):
 
 
 # ---- extracted netlist ---------------------------------------------------
-
-def micrometres(text):
-    """A SPICE length with the u suffix, or in metres without one."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1))
-    return value if match.group(2) else value * 1e6
-
 
 def extracted_devices(path):
     """Transistors of each subcircuit of the extracted netlist, as sorted

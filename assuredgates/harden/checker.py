@@ -122,7 +122,10 @@ def read_schematic(path, name):
         for terminal, node in zip(("D", "G", "S", "B"), plain[1:5]):
             device.connect_terminal(terminal, net(node))
         for key in ("w", "l"):
-            device.set_parameter(key.upper(), micrometres(parameters[key], path, number))
+            try:
+                device.set_parameter(key.upper(), micrometres(parameters[key]))
+            except ValueError:
+                raise HardenError(f"{path}, line {number}: length {parameters[key]!r} is not in um")
     if circuit is None:
         raise HardenError(f"{path}: no subcircuit {name}")
     for port in ports:
@@ -131,11 +134,13 @@ def read_schematic(path, name):
     return netlist, nets
 
 
-def micrometres(text, path, number):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(u?)", text)
+def micrometres(text):
+    """A SPICE length with the u suffix, or in metres without one."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
     if not match:
-        raise HardenError(f"{path}, line {number}: length {text!r} is not in um")
-    return float(match.group(1)) if match.group(2) else float(match.group(1)) * 1e6
+        raise ValueError(text)
+    value = float(match.group(1))
+    return value if match.group(2) else value * 1e6
 
 
 # ---- kit -----------------------------------------------------------------
