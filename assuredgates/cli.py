@@ -32,6 +32,7 @@ def command_place(args):
     gds = root / "build" / "gds" / f"{args.cell}.gds"
     report = root / "build" / "place" / f"{args.cell}.json"
     gds.unlink(missing_ok=True)
+    failed = None
 
     try:
         cell = netlist.read_cell(schematic, args.cell)
@@ -43,18 +44,17 @@ def command_place(args):
         stage_file = root / "cells" / f"{args.cell}.yaml"
         attempts = []
         if stage_file.is_file():
-            from .place.stages import place_stages, windows
+            from .place.stages import place_stages, read_metal2, windows
             from .route.model import route_stages
+            spans = read_metal2(stage_file)
             placement = place_stages(cell, tech, hard, stage_file)
+            failed = {"cell": cell.name, "sites": placement.sites, "width_um": placement.width / 1000,
+                      "placement": placement.stats, "versions": versions.installed()}
             report.parent.mkdir(parents=True, exist_ok=True)
-            report.write_text(json.dumps({"cell": cell.name, "sites": placement.sites,
-                                          "width_um": placement.width / 1000,
-                                          "placement": placement.stats,
-                                          "versions": versions.installed()},
-                                         indent=2, sort_keys=True) + "\n")
+            report.write_text(json.dumps(failed, indent=2, sort_keys=True) + "\n")
             geometry = device_geometry(placement, tech, args.row_pitch)
             if placement.stats["routing"] == "whole":
-                routing = route(cell, geometry, tech, row_pitch=args.row_pitch)
+                routing = route(cell, geometry, tech, row_pitch=args.row_pitch, spans=spans, flop=True)
             else:
                 routing = route_stages(cell, geometry, tech, windows(placement, tech),
                                        placement.stats["routing"], row_pitch=args.row_pitch)
@@ -77,14 +77,21 @@ def command_place(args):
                         raise
                     attempts.append(str(error))
                     excluded.append(placement.stats.pop("signature"))
+                    last = error.stats
             else:
-                raise RouteError(f"no routable placement in {args.tries} tries; last: {attempts[-1]}")
+                failed = {"cell": cell.name, "placement_tries": args.tries, "versions": versions.installed()}
+                raise RouteError(f"no routable placement in {args.tries} tries; last: {attempts[-1]}", last)
         placement.stats.pop("signature", None)
 
         # drawing
         draw(cell, placement, geometry, routing, tech, gds)
     except (netlist.NetlistError, rules.RulesError, kit.KitError,
             PlaceError, LayoutError, RouteError, DrawError) as error:
+        # failed proof's figures
+        if isinstance(error, RouteError) and failed is not None:
+            failed["routing_failed"] = dict(error.stats, error=str(error))
+            report.parent.mkdir(parents=True, exist_ok=True)
+            report.write_text(json.dumps(failed, indent=2, sort_keys=True) + "\n")
         print(f"asg place: {args.cell}: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,8 @@ import pytest
 from assuredgates import netlist, rules, template
 from assuredgates.layout import LayoutError, devices, free_rows, make_strap, stacked
 from assuredgates.place.model import place
-from assuredgates.route.model import build_grid, route
+from assuredgates.route.grid import build_grid
+from assuredgates.route.model import route
 
 ROOT = Path(__file__).resolve().parents[1]
 TECH = template.tech()

@@ -12,7 +12,9 @@ import pytest
 from assuredgates import netlist, rules, template
 from assuredgates.layout import devices
 from assuredgates.place.model import place, row_limits
-from assuredgates.route.model import RouteError, build_grid, elements, route
+from assuredgates.route.elements import RouteError
+from assuredgates.route.grid import build_grid, elements
+from assuredgates.route.model import route
 
 sys.path.insert(0, str(Path(__file__).parent))
 from cases import bad_inputs, row_bounds  # noqa: E402

@@ -5,8 +5,9 @@
 from assuredgates import template
 from assuredgates.layout import Devices, Gate
 from assuredgates.netlist import Cell
-from assuredgates.route.model import (Arc, Element, Grid, build_grid, distance, keep,
-                                      prune_loops)
+from assuredgates.route.elements import Arc, Element, Grid, distance
+from assuredgates.route.grid import build_grid
+from assuredgates.route.prune import keep, prune_loops
 
 TECH = template.tech()
 HALF = TECH.gate_length // 2

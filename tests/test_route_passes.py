@@ -8,7 +8,9 @@ import pytest
 
 from assuredgates import template
 from assuredgates.netlist import Cell
-from assuredgates.route.model import Element, Grid, RouteError, crowd, restrict, route_stages
+from assuredgates.route.elements import Element, Grid, RouteError
+from assuredgates.route.grid import crowd, restrict
+from assuredgates.route.model import route_stages
 
 
 def test_order_must_name_every_stage_and_between():

@@ -290,3 +290,38 @@ def test_pin_lanes_cap_the_nets_over_a_pin_column(tmp_path, spare):
         assert spare < 0 and "9 Metal1 lanes" in str(error)
         return
     assert most_over_a_pin(capped, sides, "a") <= limit
+
+
+# ---- nets over a pin's stage ---------------------------------------------
+
+def passing_cell(tmp_path, name):
+    import sys
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import passing_nets as case
+    text = getattr(case, name)
+    cell_name = "pass2" if name == "TWO" else "pass3"
+    spice = tmp_path / f"{cell_name}.spice"
+    spice.write_text(text)
+    cell = netlist.read_cell(spice, cell_name)
+    left = [d.name for d in cell.devices if "_L" in d.name]
+    right = [d.name for d in cell.devices if "_R" in d.name]
+    stages = tmp_path / f"{cell_name}.yaml"
+    stages.write_text(case.STAGES.format(left=", ".join(left), right=", ".join(right)))
+    return cell, stages
+
+
+@pytest.mark.parametrize("name, over", [("TWO", 2), ("THREE", 3)])
+def test_pin_lanes_count_the_nets_passing_over_a_stage(tmp_path, name, over):
+    from assuredgates import rules
+    from assuredgates.place.stages import PIN_LANES, place_stages
+    cell, stages = passing_cell(tmp_path, name)
+    listed, _, _ = read_stages(stages, cell)
+    assert len(passing(cell, listed, 1)) == over
+    hard = rules.read_rules(ROOT / "hard.yaml")
+
+    # at the cap the stage places, one over it has no placement
+    if over <= PIN_LANES:
+        assert place_stages(cell, template.tech(), hard, stages).sites > 0
+        return
+    with pytest.raises(PlaceError, match=r"-1 over an input pin's column"):
+        place_stages(cell, template.tech(), hard, stages)

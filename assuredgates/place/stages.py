@@ -15,7 +15,7 @@ from ..rules import read_mapping
 from ..solve import solve
 from .model import CONFLICT_LIMIT, GRID, Placement, PlaceError, fold, place, row_limits
 
-STAGE_KEYS = ("stages", "storage_pairs", "routing")
+STAGE_KEYS = ("stages", "storage_pairs", "routing", "horizontal_metal2")
 
 # Metal1 lanes past a one-contact strap: rows 1.26 to 2.52 um on the
 # 0.21 um grid, every other row for two nets (M1.a plus M1.b is 0.34 um).
@@ -83,6 +83,13 @@ def read_stages(path, cell):
     if not (isinstance(routing, list) and sorted(routing) == sorted(names + ["between"])):
         raise PlaceError(f"{path}: routing must be whole or name every stage and between once")
     return stages, pairs, routing
+
+
+def read_metal2(path):
+    """The horizontal Metal2 spans that the stage file offers."""
+    from ..route.metal2 import read_spans
+    data = read_mapping(path, STAGE_KEYS, "stages", PlaceError)
+    return read_spans(data.get("horizontal_metal2"), Path(path).name, PlaceError)
 
 
 def stage_cell(cell, stage):
@@ -366,9 +373,12 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
         if len(over) >= LANES:
             raise PlaceError(f"stage {stage.name}: {', '.join(over)} pass over it, "
                              f"and only {LANES} Metal1 lanes cross a strap")
+
+        # Nets passing over the stage take lanes at a pin's column too: a
+        # cap under zero leaves no placement for a stage with a pin's gate.
         placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True,
                           sides=port_sides(cell, stages, index), lanes=LANES - len(over),
-                          pins=input_pins(cell), pin_lanes=PIN_LANES)
+                          pins=input_pins(cell), pin_lanes=PIN_LANES - len(over))
         placement.stats.pop("signature", None)
         stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
         regions = devices(placement, tech).regions

@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------------
+# metal2.py   horizontal Metal2 spans of a flop, and M1.d
+# ------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from .elements import Arc, Element, Grid, RouteError
+from .grid import crowd
+
+
+@dataclass(frozen=True)
+class Span:
+    row:    int                   # Metal1 row, nm
+    start:  int                   # left end, nm
+    end:    int                   # right end, nm
+    nets:   tuple = ()            # inner nets offered, all of them when empty
+
+
+# ---- spans of the cell's file --------------------------------------------
+
+def read_spans(entries, path, error=RouteError):
+    """Spans of horizontal_metal2 in cells/CELL.yaml, each a row, two ends
+    and the reason it is offered."""
+    spans = []
+    for entry in entries or []:
+        if not (isinstance(entry, dict) and set(entry) <= {"row_um", "from_um", "to_um", "nets", "reason"}
+                and all(isinstance(entry.get(key), (int, float)) for key in ("row_um", "from_um", "to_um"))):
+            raise error(f"{path}: a horizontal_metal2 span needs row_um, from_um and to_um, "
+                        f"and may name nets and a reason: {entry!r}")
+        if not isinstance(entry.get("reason"), str) or not entry["reason"].strip():
+            raise error(f"{path}: the horizontal_metal2 span at row {entry['row_um']} um gives no reason")
+        nets = entry.get("nets", [])
+        if not (isinstance(nets, list) and all(isinstance(net, str) for net in nets)):
+            raise error(f"{path}: nets of a horizontal_metal2 span must be a list of net names")
+        start, end = round(entry["from_um"] * 1000), round(entry["to_um"] * 1000)
+        if end <= start:
+            raise error(f"{path}: the horizontal_metal2 span at row {entry['row_um']} um ends before it starts")
+        spans.append(Span(round(entry["row_um"] * 1000), start, end, tuple(nets)))
+    return spans
+
+
+# ---- arcs ----------------------------------------------------------------
+
+def offer_spans(grid, cell, tech, spans, flop):
+    """Arcs between neighbouring Metal2 nodes of one row, inside the spans
+    alone, for the inner nets of a flop."""
+    if not flop:
+        raise RouteError(f"{cell.name}: horizontal Metal2 refused: it is offered only in a flop")
+    signal = set(grid.terminals)
+    inner = sorted(net for net in signal if net not in cell.ports)
+    half = tech.m2_width // 2
+    added = Grid(grid.columns, grid.rows)
+
+    for span in spans:
+        # row and nets
+        if span.row not in grid.rows:
+            raise RouteError(f"{cell.name}: horizontal Metal2 refused at y {span.row / 1000} um, "
+                             f"which is no Metal1 row")
+        for net in span.nets:
+            if net in cell.ports:
+                raise RouteError(f"{cell.name}: horizontal Metal2 refused for pin net {net}: "
+                                 f"pins are on Metal1 only")
+            if net not in signal:
+                raise RouteError(f"{cell.name}: horizontal Metal2 span names {net}, which is no signal net")
+        nets = sorted(set(span.nets) or set(inner))
+        j = grid.rows.index(span.row)
+
+        # neighbouring tracks inside the span
+        tracks = [i for i, x in enumerate(grid.columns)
+                  if f"m2_{i}_{j}" in grid.vertices and span.start <= x <= span.end]
+        for i, k in zip(tracks, tracks[1:]):
+            x0, x1 = grid.columns[i], grid.columns[k]
+            name = f"h2_{i}_{j}"
+            if any(arc.element.name == name for arc in added.arcs):
+                continue
+            element = Element(name, [("Metal2", (x0 - half, span.row - half, x1 + half, span.row + half))],
+                              set(nets))
+            added.arcs.append(Arc(element, (f"m2_{i}_{j}", f"m2_{k}_{j}")))
+
+    # crowding by fixed shapes, then the grid's fixed net order
+    added.fixed = grid.fixed
+    crowd(added, tech)
+    for arc in added.arcs:
+        arc.element.nets = sorted(arc.element.nets)
+    grid.arcs += added.arcs
+
+
+# ---- minimum area --------------------------------------------------------
+
+def area(box):
+    return max(box[2] - box[0], 0) * max(box[3] - box[1], 0)
+
+
+def overlap(a, b):
+    return area((max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3])))
+
+
+def metal1_area(model, grid, tech, use):
+    """Hold every Metal1 piece under a used Via1 at M1.d: the via's pad
+    and the Metal1 of the net's elements that meet at its vertex must
+    cover M1.d between them. The bound counts one step from the via only,
+    so it may ask for more Metal1 than the piece needs, never less."""
+    variants = {v.name: v for options in grid.straps.values() for v in options}
+    at_vertex = {}
+    for arc in grid.arcs:
+        if arc.element.name.startswith(("h_", "v_", "gc", "at_")):
+            for end in arc.ends:
+                at_vertex.setdefault(end, []).append(arc.element)
+
+    for arc in grid.arcs:
+        if not arc.element.name.startswith("via"):
+            continue
+        vertex = arc.ends[0]
+        pad = next(box for layer, box in arc.element.shapes if layer == "Metal1")
+        need = tech.m1_area - area(pad)
+        for net in arc.element.nets:
+            if (net, arc.element.name) not in use:
+                continue
+            terms = []
+            for element in at_vertex.get(vertex, []):
+                if (net, element.name) not in use:
+                    continue
+                shapes = element.shapes
+                if element.requires:
+                    shapes = variants[element.requires].shapes if element.requires in variants else []
+                extra = sum(area(box) - overlap(box, pad) for layer, box in shapes if layer == "Metal1")
+                if extra > 0:
+                    terms.append(min(extra, need) * use[net, element.name])
+            model.Add(sum(terms) >= need * use[net, arc.element.name])
