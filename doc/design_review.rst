@@ -9,7 +9,9 @@ This is the project's own table of the review findings on the plan. The
 findings R1 to R13 are those of the design review; S1 and
 S2 are the two cases of the second review of the plan, which was made by
 reading the plan and the specification, with nothing simulated. T1 to T6
-are the findings of the review of placement by stages and pin access. Each
+are the findings of the review of placement by stages and pin access, and
+U1 to U4 those of the review of the flop targets, horizontal Metal2 and the
+budget. Each
 row gives the failing case in short, the fix that the plan or the project
 takes (or why there is none), and the test or run that covers it.
 
@@ -239,6 +241,48 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        0.96 um NMOS at both bounds. That cell passed drc and lvs in one
        ``signoff run signoff/cell.toml --only drc,lvs``, and failed pSD.j
        when placed by the earlier bounds.
+
+   * - U1
+     - high
+     - A D edge 30 ps after CLK still reaches m through the master's input
+       stack, and clocks free of overlap leave the hold at about +44 ps.
+       Every um of clocked gate costs about 2.2 fJ a cycle at typ.
+     - The hold is met on the data side, and speed is bought on nodes
+       that the clock does not switch. hdffor's Q is measured with its OAI
+       load.
+     - Not yet run. The flop latches to the kit's speed, the next issue
+       on the flops, covers it.
+   * - U2
+     - high
+     - The CI budget rebuilt from its own measured steps passes 60
+       minutes on 2 cores.
+     - The flops' characterisation is measured first, with 3 by 3
+       constraint tables, and three of the four block flows stop after
+       placement.
+     - plan:ci:budget stays on signoff/pending with the measured total
+       (the cells datasheet, Section 7).
+   * - U3
+     - high
+     - An ngspice slice at bit 15 of sample16 sees the bit change 0.006
+       times in 200 cycles, so it can't tell OpenSTA's estimate from the
+       truth.
+     - The slice is taken at bit 0, and bit 15 is checked by hand from
+       the counted events.
+     - Not yet run. plan:study:benches covers it.
+   * - U4
+     - medium
+     - A cost on each horizontal Metal2 arc makes the routing an
+       optimisation whose least count must be proved under the conflict
+       limit.
+     - The routing stays a feasibility model. Horizontal Metal2 is offered
+       only on the rows and spans that a flop's file names, to its inner
+       nets, with every Metal1 piece under a used Via1 held at M1.d in the
+       model. The pruning after the solve removes every arc that its net
+       does not need, and the report gives the count left.
+     - tests/test_metal2.py refuses an arc for a pin net, in a gate cell,
+       off a Metal1 row and 5 nm inside M2.b, keeps one at M2.b, and
+       finds a via with one 0.21 um arc under M1.d by hand count. The
+       hdffor trials of the cells datasheet, Section 11, are its runs.
 
 3. Runs in this issue
 =====================

@@ -29,8 +29,7 @@ rules are named as the SG13G2 layout rules give them.
      - Least straight-line distance, across rows too, between the drain
        diffusions of two storage nodes that hard.yaml pairs in a flop. The
        kit's sg13g2_dfrbpq_1 joins master and slave through one pass gate,
-       0.13 um apart, so one strike can reach both. No flop is drawn yet,
-       so no pair is named.
+       so one strike can reach both (Section 5).
    * - np_spacing_um
      - 1.00 um
      - Least distance between NMOS and PMOS device diffusion. NW.c plus
@@ -128,7 +127,9 @@ Diffusion is classed by the kit's layers. Activ under pSD is p-type and
 the rest n-type. Inside NWell, p-type Activ is PMOS diffusion and n-type
 Activ is the n-tap. Outside NWell, n-type Activ is NMOS diffusion and
 p-type Activ is the substrate tap. A net that touches a tap is a supply.
-Every other source or drain net of an extracted device is a drain.
+A source whose Activ abuts a tap across a pSD edge touches it, since the
+kit's LVS joins the two through the salicide. Every other source or drain
+net of an extracted device is a drain.
 
 Each rule is measured as follows.
 
@@ -244,8 +245,15 @@ against the cell's gate count.
 hdffg's storage pairs measure 1.500 um for mb and s, 2.875 um for m and s,
 2.915 um for mb and sb and 4.290 um for m and sb in ``asg harden hdffg``.
 The placement report no longer gives its own figures for them, since no
-check read those. The kit's flops
-are not measured for storage spacing: hard.yaml names no pair for them.
+check read those.
+
+``make kit-storage`` measures the kit's sg13g2_dfrbpq_1 with hard.yaml and
+the storage pairs of doc/kit_storage_nodes.yaml. Its master holds net6 and
+net4 and its slave net5 and net2, which have the polarities of hdffg's m,
+mb, s and sb. The pairs measure 0.130 um for net4 and net5, 1.417 um for
+net4 and net2, 3.700 um for net6 and net5 and 5.795 um for net6 and net2.
+The nearest pair lies across the pass gate from master to slave, one gate
+length apart, so the kit's flop fails the storage rule as well.
 
 Every kit cell of Table 3 breaks the tap rule and the n-p rule. Its worst
 drain lies 0.05 to 0.325 um past tap_distance_um, and its rows lie 0.04 to
@@ -260,33 +268,51 @@ bottom edge.
 
 Each cell was placed again by ``asg place CELL --rules FILE`` in a copy of
 the project, with one rule of a copy of hard.yaml relaxed. Table 4 gives
-the width against the 6 sites of each cell with every rule.
+the width against the cell's width with every rule, 6 sites for hai22_1
+and hnor4_1 and 20 sites for hdffg.
 
 .. list-table:: Table 4. Width with one rule relaxed
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 28 24 24 24
 
    * - Rule relaxed
      - hai22_1
      - hnor4_1
+     - hdffg
    * - tap_distance_um to 20 um
      - 6 sites, no change
      - 6 sites, no change
+     - 20 sites, no change
    * - np_spacing_um to 0.005 um
      - 6 sites, no change
      - 6 sites, no change
+     - 20 sites, not routed
    * - straight_gates
      - not measured
      - not measured
-   * - storage_spacing_um
+     - not measured
+   * - storage_spacing_um to 0.005 um
      - no storage pair
      - no storage pair
+     - 19 sites, not routed
 
-Each of these placements routed on its first try. With the tap rule
-relaxed, both rows of each cell sit 0.01 um lower. With the n-p rule
-relaxed, the objective closes the row gap to 0.79 um, where NW.d stops the
-NMOS row. Before the strap contacts were set against the routing rows (the
-cells datasheet, Section 3), the tap rule's last 0.01 um cost hai22_1 a
-site, and the narrower channel of the relaxed n-p rule left it at 7 sites.
+Each placement of hai22_1 and hnor4_1 routed on its first try. With the
+tap rule relaxed, both rows of each cell sit 0.01 um lower. With the n-p
+rule relaxed, the objective closes the row gap to 0.79 um, where NW.d stops
+the NMOS row. Before the strap contacts were set against the routing rows
+(the cells datasheet, Section 3), the tap rule's last 0.01 um cost hai22_1
+a site, and the narrower channel of the relaxed n-p rule left it at 7 sites.
 The generator draws only straight gates and refuses straight_gates: false,
 so that rule's cost can't be measured by this method.
+
+hdffg routes with the tap rule relaxed, and its rows sit 0.01 um lower as
+in the gates. A flop gets no second placement, so a placement that does not
+route ends its run. With the n-p rule relaxed, the NMOS row rises to start
+at 0.70 um, and the router finds no route in Metal1 and Metal2. Its
+blocking core holds D, ck, ckb and mb. With the storage rule relaxed, the
+cell places in 19 sites. Each stage keeps its width in
+build/place/hdffg.json, so the site is saved where master and slave meet,
+which only the storage rule holds apart. That placement does not route
+either, and its blocking core holds A, CLK, D, ck, ckb, m and mb. The
+storage rule therefore costs hdffg at most one site, and no relaxed rule
+gives a narrower routed cell.

@@ -194,6 +194,16 @@ def test_no_device(tmp_path):
         run(cases.no_device(tmp_path / "case.gds"))
 
 
+# ---- butted taps ---------------------------------------------------------
+
+def test_source_butted_to_its_tap_is_no_drain(tmp_path):
+    # The PMOS gives two drains, the NMOS one above its gate.
+    report = run(cases.butted_source(tmp_path / "case.gds"))
+    assert report["drains"] == 3
+    assert report["devices"] == [{"kind": "n", "w_um": 0.6, "l_um": 0.13},
+                                 {"kind": "p", "w_um": 0.9, "l_um": 0.13}]
+
+
 # ---- storage spacing -----------------------------------------------------
 
 STORED = "  hdffg:  [[m, s], [m, sb], [mb, s], [mb, sb]]"

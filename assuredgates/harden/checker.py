@@ -290,6 +290,13 @@ def extract(layout, cell, numbers):
     l2n.connect(metal2, text2)
     l2n.connect_global(ptap, "SUBSTRATE")
     l2n.connect_global(bulk, "SUBSTRATE")
+
+    # Join each source to a tap it abuts across a pSD edge, as the kit's LVS
+    # does, since the salicide shorts them. The kit's sg13g2_dfrbpq_1 butts
+    # three supply sources so. SalBlock would open the short, but neither
+    # the kit's cells nor ours draw it, so it is not read.
+    l2n.connect(nsource, ptap)
+    l2n.connect(psource, ntap)
     l2n.extract_netlist()
 
     # Keep the extractor: the netlist is its own and goes with it.

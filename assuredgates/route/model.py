@@ -178,15 +178,17 @@ def metal2_report(grid, kept):
 # ---- model ---------------------------------------------------------------
 
 def build_model(cell, grid, tech, pin_access, core=False):
-    """The routing model. For a core, each net's flows, pin access and
-    straps hold only while a literal of its own does."""
+    """The routing model. For a core, each net's demand is a literal of
+    its own: a net whose literal is false carries no flow and reaches no
+    access point, while its straps stay, as the devices' contacts do."""
     nets = sorted(grid.terminals)
     model = cp_model.CpModel()
     active = {net: model.NewBoolVar(f"net_{net}") for net in nets} if core else None
 
-    def when(constraint, net):
-        if active is not None and net in active:
-            constraint.OnlyEnforceIf(active[net])
+    # Keep the flow equalities unconditional, as demands times a literal:
+    # enforcement literals on them left the core undecided at the limit.
+    def demand_of(net):
+        return 1 if active is None else active[net]
 
     # usage of every element by every net that may use it
     use = {}
@@ -224,11 +226,7 @@ def build_model(cell, grid, tech, pin_access, core=False):
         if not usable:
             raise RouteError(f"{cell.name}: routing infeasible: every contact run of {vertex} "
                              f"({net}) is blocked")
-        if active is not None and net in active:
-            model.Add(sum(usable) <= 1)
-            when(model.Add(sum(usable) == 1), net)
-        else:
-            model.AddExactlyOne(usable)
+        model.AddExactlyOne(usable)
     for arc in grid.arcs:
         if arc.element.requires:
             for net in arc.element.nets:
@@ -258,11 +256,10 @@ def build_model(cell, grid, tech, pin_access, core=False):
                             choice[vertex, pad.name] = model.NewBoolVar(f"pin_{net}_{index}_{pad.name}")
                 if not choice:
                     raise RouteError(f"{cell.name}: pin {net} has no Metal2 track to reach")
-                if active is not None and net in active:
-                    model.Add(sum(choice.values()) <= 1)
-                    when(model.Add(sum(choice.values()) == 1), net)
-                else:
+                if active is None:
                     model.AddExactlyOne(choice.values())
+                else:
+                    model.Add(sum(choice.values()) == active[net])
                 at_vertex = {}
                 for (vertex, pad_name), var in choice.items():
                     at_vertex.setdefault(vertex, []).append(var)
@@ -287,12 +284,12 @@ def build_model(cell, grid, tech, pin_access, core=False):
                 balance = sum(inflow.get(vertex, [])) - sum(inflow.get(("out", vertex), []))
                 demand = 0
                 if vertex == root:
-                    demand = -1
+                    demand = -demand_of(net)
                 elif sink is not None and vertex == sink:
-                    demand = 1
+                    demand = demand_of(net)
                 elif choice is not None and vertex in choice:
                     demand = choice[vertex]
-                when(model.Add(balance == demand), net)
+                model.Add(balance == demand)
             if sink is not None and sink not in vertices:
                 raise RouteError(f"{cell.name}: routing infeasible: net {net} terminal {sink} has no reachable wire")
 

@@ -138,6 +138,19 @@ def storage(path, t_gap, s_gap):
     return sketch.write(path)
 
 
+# ---- butted taps ---------------------------------------------------------
+
+def butted_source(path):
+    """An NMOS with a horizontal gate whose lower diffusion runs down into
+    the substrate tap, with no contact, as the kit's flops butt a supply
+    source. Its upper diffusion is the one NMOS drain."""
+    sketch = framed()
+    sketch.add("Activ", 1000, 150, 1600, 1200)
+    sketch.add("GatPoly", 820, 600, 1780, 730)
+    sketch.pmos(3000, 2400, 3300)
+    return sketch.write(path)
+
+
 # ---- gates ---------------------------------------------------------------
 
 def head(path, distance, heads=1, turned=False):
