@@ -57,7 +57,8 @@ def command_place(args):
                 routing = route(cell, geometry, tech, row_pitch=args.row_pitch, spans=spans, flop=True)
             else:
                 routing = route_stages(cell, geometry, tech, windows(placement, tech),
-                                       placement.stats["routing"], row_pitch=args.row_pitch)
+                                       placement.stats["routing"], row_pitch=args.row_pitch,
+                                       spans=spans, flop=True)
 
         # placement, then routing; a placement that won't route is excluded
         else:

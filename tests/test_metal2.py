@@ -111,7 +111,7 @@ def via_vertex(arcs_used):
                  Arc(down, ("m1_0_0", "m1_0_1"))]
     model = cp_model.CpModel()
     use = {("m", e.name): model.NewBoolVar(e.name) for e in (via, up, down)}
-    metal1_area(model, grid, TECH, use)
+    metal1_area(model, grid, TECH, use, {"m"})
     model.Add(use["m", "viav_0_1"] == 1)
     model.Add(use["m", "v_0_1"] == int(arcs_used >= 1))
     model.Add(use["m", "v_0_0"] == int(arcs_used >= 2))

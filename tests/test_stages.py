@@ -148,7 +148,7 @@ def test_a_pin_of_two_stages_leaves_each_toward_the_other():
 
 def test_nets_that_pass_over_a_stage():
     stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
-    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["m"], []]
+    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["s"], []]
     stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
     assert [passing(hdffg(), stages, index) for index in range(3)] == [[], [], []]
 

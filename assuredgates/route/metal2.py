@@ -95,11 +95,12 @@ def overlap(a, b):
     return area((max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3])))
 
 
-def metal1_area(model, grid, tech, use):
-    """Hold every Metal1 piece under a used Via1 at M1.d: the via's pad
-    and the Metal1 of the net's elements that meet at its vertex must
-    cover M1.d between them. The bound counts one step from the via only,
-    so it may ask for more Metal1 than the piece needs, never less."""
+def metal1_area(model, grid, tech, use, nets):
+    """Hold every Metal1 piece under a used Via1 of the given nets at M1.d:
+    the via's pad and the Metal1 of the net's elements that meet at its
+    vertex must cover M1.d between them. The bound counts one step from
+    the via only, so it may ask for more Metal1 than the piece needs, never
+    less."""
     variants = {v.name: v for options in grid.straps.values() for v in options}
     at_vertex = {}
     for arc in grid.arcs:
@@ -114,8 +115,12 @@ def metal1_area(model, grid, tech, use):
         pad = next(box for layer, box in arc.element.shapes if layer == "Metal1")
         need = tech.m1_area - area(pad)
         for net in arc.element.nets:
-            if (net, arc.element.name) not in use:
+            if net not in nets or (net, arc.element.name) not in use:
                 continue
+
+            # Weigh each element 2 if it covers the need alone and 1 if it
+            # covers half, since two halves still cover the whole: exact
+            # areas as weights doubled the proof time of hdffor.
             terms = []
             for element in at_vertex.get(vertex, []):
                 if (net, element.name) not in use:
@@ -124,6 +129,7 @@ def metal1_area(model, grid, tech, use):
                 if element.requires:
                     shapes = variants[element.requires].shapes if element.requires in variants else []
                 extra = sum(area(box) - overlap(box, pad) for layer, box in shapes if layer == "Metal1")
-                if extra > 0:
-                    terms.append(min(extra, need) * use[net, element.name])
-            model.Add(sum(terms) >= need * use[net, arc.element.name])
+                weight = 2 if extra >= need else 1 if 2 * extra >= need else 0
+                if weight:
+                    terms.append(weight * use[net, element.name])
+            model.Add(sum(terms) >= 2 * use[net, arc.element.name])

@@ -58,7 +58,7 @@ def route(cell, devices, tech, conflict_limit=CONFLICT_LIMIT, pin_access=PIN_ACC
 
 
 def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LIMIT,
-                 pin_access=PIN_ACCESS, row_pitch=frame.M1_ROW_PITCH):
+                 pin_access=PIN_ACCESS, row_pitch=frame.M1_ROW_PITCH, spans=(), flop=False):
     """Route in the passes that the cell's source orders: each stage's own
     nets in its window, and "between", the nets of several stages over the
     whole cell. Each pass fixes its wiring for the next, the first chooses
@@ -96,8 +96,8 @@ def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LI
         window = windows.get(name)
         try:
             routing = route(cell, devices, tech, conflict_limit, pin_access, row_pitch,
-                            only=nets[name], window=window, fixed=fixed, supplies=number == 0,
-                            reserve=reserved(nets, name))
+                            spans=spans, flop=flop, only=nets[name], window=window, fixed=fixed,
+                            supplies=number == 0, reserve=reserved(nets, name))
         except RouteError as error:
             raise RouteError(f"pass {name} ({', '.join(nets[name]) or 'no net'}): {error}", error.stats)
         stats[name] = dict(routing.stats, nets=nets[name])
@@ -235,9 +235,10 @@ def build_model(cell, grid, tech, pin_access, core=False):
     # spacing between elements
     add_conflicts(model, grid, tech, use)
 
-    # Metal1 pieces at M1.d where horizontal Metal2 is offered
-    if any(arc.element.name.startswith("h2_") for arc in grid.arcs):
-        metal1_area(model, grid, tech, use)
+    # Metal1 pieces at M1.d for the nets offered horizontal Metal2
+    offered = {net for arc in grid.arcs if arc.element.name.startswith("h2_") for net in arc.element.nets}
+    if offered:
+        metal1_area(model, grid, tech, use, offered)
 
     # ---- connectivity: one Boolean flow per sink --------------------------
     pads = {}
