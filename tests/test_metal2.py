@@ -98,8 +98,9 @@ def test_two_arcs_on_rows_apart(gap, kinds):
 
 # ---- M1.d ----------------------------------------------------------------
 
-def via_vertex(arcs_used):
-    """A via at m1_0_1 with Metal1 arcs up and down, as many used as asked."""
+def via_vertex(arcs_used, further=False):
+    """A via at m1_0_1 with Metal1 arcs up and down, as many used as asked,
+    and a wire on from the upper arc's far end when further is set."""
     grid = Grid([240], ROWS)
     half = TECH.m1_width // 2
     via_half = TECH.via // 2
@@ -107,14 +108,16 @@ def via_vertex(arcs_used):
     via = Element("viav_0_1", [("Via1", box_around(240, 1470, via_half, via_half)), ("Metal1", pad)], ["m"])
     up = Element("v_0_1", [("Metal1", (240 - half, 1470 - half, 240 + half, 1680 + half))], ["m"])
     down = Element("v_0_0", [("Metal1", (240 - half, 1260 - half, 240 + half, 1470 + half))], ["m"])
+    on = Element("h_0_2", [("Metal1", (240 - half, 1680 - half, 720 + half, 1680 + half))], ["m"])
     grid.arcs = [Arc(via, ("m1_0_1", "m2_0_1")), Arc(up, ("m1_0_1", "m1_0_2")),
-                 Arc(down, ("m1_0_0", "m1_0_1"))]
+                 Arc(down, ("m1_0_0", "m1_0_1")), Arc(on, ("m1_0_2", "m1_1_2"))]
     model = cp_model.CpModel()
-    use = {("m", e.name): model.NewBoolVar(e.name) for e in (via, up, down)}
+    use = {("m", e.name): model.NewBoolVar(e.name) for e in (via, up, down, on)}
     metal1_area(model, grid, TECH, use, {"m"})
     model.Add(use["m", "viav_0_1"] == 1)
     model.Add(use["m", "v_0_1"] == int(arcs_used >= 1))
     model.Add(use["m", "v_0_0"] == int(arcs_used >= 2))
+    model.Add(use["m", "h_0_2"] == int(further))
     return cp_model.CpSolver().Solve(model)
 
 
@@ -125,17 +128,33 @@ def test_a_via_with_one_short_arc_is_under_m1d():
     assert via_vertex(2) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
 
 
+def test_a_wire_past_the_arcs_far_end_counts():
+    # The wire on adds 0.16 x 0.48 um past the arc, over M1.d in all.
+    assert via_vertex(1, further=True) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    assert via_vertex(0, further=True) == cp_model.INFEASIBLE
+
+
 # ---- stage file ----------------------------------------------------------
 
 @pytest.mark.parametrize("entry, message", [
     ({"row_um": 1.47, "from_um": 1.0, "to_um": 2.0},                      "gives no reason"),
     ({"row_um": 1.47, "from_um": 2.0, "to_um": 1.0, "reason": "core"},    "ends before it starts"),
     ({"row_um": 1.47, "to_um": 1.0, "reason": "core"},                     "needs row_um"),
+    ({"from_um": 1.0, "to_um": 2.0, "reason": "core"},                     "needs row_um"),
     ({"row_um": 1.47, "from_um": 1.0, "to_um": 2.0, "reason": "core", "nets": "m"}, "list of net names"),
 ])
 def test_a_broken_span_fails(entry, message):
     with pytest.raises(RouteError, match=message):
         read_spans([entry], "flop.yaml")
+
+
+def test_a_span_over_several_rows():
+    spans = read_spans([{"rows_um": [1.47, 1.68], "from_um": 1.0, "to_um": 2.0, "nets": ["s"],
+                         "reason": "core"}], "flop.yaml")
+    assert spans == [Span(1470, 1000, 2000, ("s",)), Span(1680, 1000, 2000, ("s",))]
+    with pytest.raises(RouteError, match="needs row_um or rows_um"):
+        read_spans([{"row_um": 1.47, "rows_um": [1.68], "from_um": 1.0, "to_um": 2.0,
+                     "reason": "core"}], "flop.yaml")
 
 
 # ---- blocking core -------------------------------------------------------

@@ -235,10 +235,12 @@ def build_model(cell, grid, tech, pin_access, core=False):
     # spacing between elements
     add_conflicts(model, grid, tech, use)
 
-    # Metal1 pieces at M1.d for the nets offered horizontal Metal2
-    offered = {net for arc in grid.arcs if arc.element.name.startswith("h2_") for net in arc.element.nets}
-    if offered:
-        metal1_area(model, grid, tech, use, offered)
+    # Metal1 pieces at M1.d wherever horizontal Metal2 is offered: every
+    # net with a Via1, since a route freed by the arcs may leave a piece
+    # of another net's Metal1 short, as it left hdffor's cks
+    if any(arc.element.name.startswith("h2_") for arc in grid.arcs):
+        vias = {net for arc in grid.arcs if arc.element.name.startswith("via") for net in arc.element.nets}
+        metal1_area(model, grid, tech, use, vias)
 
     # ---- connectivity: one Boolean flow per sink --------------------------
     pads = {}
