@@ -269,25 +269,32 @@ bottom edge.
 Each cell was placed again by ``asg place CELL --rules FILE`` in a copy of
 the project, with one rule of a copy of hard.yaml relaxed. Table 4 gives
 the width against the cell's width with every rule, 6 sites for hai22_1
-and hnor4_1 and 20 sites for hdffg.
+and hnor4_1, 20 sites for hdffg and 23 sites for hdffor. hdffor routes in
+no placement (the cells datasheet, Section 11), so its column gives the
+placement step of ``asg place hdffor`` alone, with the committed stage
+order.
 
 .. list-table:: Table 4. Width with one rule relaxed
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 24 19 19 19 19
 
    * - Rule relaxed
      - hai22_1
      - hnor4_1
      - hdffg
+     - hdffor, placed only
    * - tap_distance_um to 20 um
      - 6 sites, no change
      - 6 sites, no change
      - 20 sites, no change
+     - 23 sites, no change
    * - np_spacing_um to 0.005 um
      - 6 sites, no change
      - 6 sites, no change
      - 20 sites, not routed
+     - 23 sites, no change
    * - straight_gates
+     - not measured
      - not measured
      - not measured
      - not measured
@@ -295,6 +302,7 @@ and hnor4_1 and 20 sites for hdffg.
      - no storage pair
      - no storage pair
      - 19 sites, not routed
+     - 23 sites, no change
 
 Each placement of hai22_1 and hnor4_1 routed on its first try. With the
 tap rule relaxed, both rows of each cell sit 0.01 um lower. With the n-p
@@ -315,4 +323,6 @@ build/place/hdffg.json, so the site is saved where master and slave meet,
 which only the storage rule holds apart. That placement does not route
 either, and its blocking core holds A, CLK, D, ck, ckb, m and mb. The
 storage rule therefore costs hdffg at most one site, and no relaxed rule
-gives a narrower routed cell.
+gives a narrower routed cell. hdffor's master takes 10 sites because s
+passes over it, and no relaxed rule narrows any of its three stages. Its
+rows move as hdffg's do.
