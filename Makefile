@@ -60,7 +60,6 @@ KIT_REPORT  = build/hard/kit/$(KIT_FLOP).json
 KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 define KIT_RULES_SCRIPT
-import re
 from pathlib import Path
 import yaml
 
@@ -73,14 +72,13 @@ out.parent.mkdir(parents=True, exist_ok=True)
 out.write_text(yaml.safe_dump(rules, sort_keys=False))
 
 # Write the flop's subcircuit to cells/ beside the rules, where the checker
-# looks for a schematic, with w and l in um, since it reads no n suffix.
+# looks for a schematic.
 kept, inside = [], False
 for line in Path("$(KIT_SPICE)").read_text().splitlines():
     words = line.split()
     inside = inside or words[:2] == [".subckt", "$(KIT_FLOP)"]
     if inside:
-        kept.append(re.sub(r"\b([wl])=([0-9.]+)n\b",
-                           lambda match: "%s=%gu" % (match[1], float(match[2]) / 1000), line))
+        kept.append(line)
     if inside and words[:1] == [".ends"]:
         break
 schematic = out.parent / "cells" / "$(KIT_FLOP).spice"

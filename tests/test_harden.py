@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from assuredgates.harden.checker import HardenError, check
+from assuredgates.harden.checker import HardenError, check, micrometres
 from assuredgates.harden.geometry import GeometryError, farthest_point
 from assuredgates.cli import main
 
@@ -243,7 +243,7 @@ def test_storage_takes_the_nearer_pair(tmp_path, pairs, t_gap, s_gap, nearer):
     ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("w=0.6u", "w=0.7u"), "does not match"),
     ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("XMM  m", "XMM  nokit"), "m can't be found"),
     ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("lv_nmos", "lv_res", 1),  "not a MOS device line"),
-    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("w=0.6u", "w=six", 1), "not in um"),
+    ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("w=0.6u", "w=six", 1), "not a length"),
     ("[[m, t]]",     cases.STORAGE_SCHEMATIC.replace("case", "other"),     "no subcircuit case"),
 ])
 def test_storage_net_that_cant_be_named_fails(tmp_path, pairs, schematic, message):
@@ -311,3 +311,16 @@ def test_hard_yaml_names_the_stage_files_storage_pairs():
         _, pairs, _ = read_stages(stage_file, cell)
         if stage_file.stem in named:
             assert sorted(named[stage_file.stem]) == sorted(pairs), stage_file.stem
+
+
+# ---- schematic lengths ---------------------------------------------------
+
+@pytest.mark.parametrize("text, um", [("0.42u", 0.42), ("420.00n", 0.42), ("4.2e-07", 0.42)])
+def test_lengths_in_um_nm_and_metres(text, um):
+    assert micrometres(text) == pytest.approx(um, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["0.42mu", "420p", "", "u"])
+def test_a_garbled_length_fails(text):
+    with pytest.raises(ValueError):
+        micrometres(text)

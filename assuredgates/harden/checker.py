@@ -125,7 +125,7 @@ def read_schematic(path, name):
             try:
                 device.set_parameter(key.upper(), micrometres(parameters[key]))
             except ValueError:
-                raise HardenError(f"{path}, line {number}: length {parameters[key]!r} is not in um")
+                raise HardenError(f"{path}, line {number}: length {parameters[key]!r} is not a length")
     if circuit is None:
         raise HardenError(f"{path}: no subcircuit {name}")
     for port in ports:
@@ -134,13 +134,15 @@ def read_schematic(path, name):
     return netlist, nets
 
 
+MICROMETRES = {"u": 1.0, "n": 1e-3, "": 1e6}
+
+
 def micrometres(text):
-    """A SPICE length with the u suffix, or in metres without one."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
+    """A SPICE length with the u or n suffix, or in metres without one."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([un]?)", text)
     if not match:
         raise ValueError(text)
-    value = float(match.group(1))
-    return value if match.group(2) else value * 1e6
+    return float(match.group(1)) * MICROMETRES[match.group(2)]
 
 
 # ---- kit -----------------------------------------------------------------

@@ -115,9 +115,7 @@ def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, met
     # grid, and horizontal Metal2 where the cell's file offers it
     def grid_now():
         grid = build_grid(cell, devices, tech, row_pitch, metal2, fixed)
-        if spans:
-            if not metal2:
-                return grid
+        if spans and metal2:
             offer_spans(grid, cell, tech, spans, flop)
         if only is not None:
             restrict(grid, set(only), window, supplies, set(reserve))
