@@ -250,8 +250,10 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - The hold is met on the data side, and speed is bought on nodes
        that the clock does not switch. hdffor's Q is measured with its OAI
        load.
-     - Not yet run. The flop latches to the kit's speed, the next issue
-       on the flops, covers it.
+     - The flops bench of signoff/assuredgates.toml: hdffg's hold of D is
+       -23 and -39 ps at typ and slow and its energy 1.16 of the kit
+       flop's, both within their rows, with clock to Q at 1.24 and 1.23 on
+       signoff/pending (the cells datasheet, Section 12).
    * - U2
      - high
      - The CI budget rebuilt from its own measured steps passes 60
@@ -287,6 +289,6 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
 3. Runs in this issue
 =====================
 
-R12, T4, T5 and T6 have runs so far. The other rows stay "not yet run"
+R12, T4, T5, T6 and U1 have runs so far. The other rows stay "not yet run"
 until the issue named in their last column lands, and the cells, blocks and
 study parts that they need are on signoff/pending.

@@ -204,7 +204,7 @@ against the cell's gate count.
    * - hdffg
      - 1.400
      - 1.000
-     - 0 of 28
+     - 0 of 30
      - 0
    * - sg13g2_a22oi_1
      - 1.450
@@ -243,7 +243,8 @@ against the cell's gate count.
      - 1
 
 hdffg's storage pairs measure 1.500 um for mb and s, 2.875 um for m and s,
-2.915 um for mb and sb and 4.290 um for m and sb in ``asg harden hdffg``.
+2.915 um for mb and sb and 4.290 um for m and sb in ``asg harden hdffg``,
+the same with the committed latches as with the first ones.
 The placement report no longer gives its own figures for them, since no
 check read those.
 
@@ -269,10 +270,12 @@ bottom edge.
 Each cell was placed again by ``asg place CELL --rules FILE`` in a copy of
 the project, with one rule of a copy of hard.yaml relaxed. Table 4 gives
 the width against the cell's width with every rule, 6 sites for hai22_1
-and hnor4_1, 20 sites for hdffg and 23 sites for hdffor. hdffor routes in
-no placement (the cells datasheet, Section 11), so its column gives the
-placement step of ``asg place hdffor`` alone, with the committed stage
-order.
+and hnor4_1, 20 sites for hdffg and 23 sites for hdffor. The flops'
+columns are of their first latches, before the input inverter of the
+cells datasheet, Section 12.2, and were not run again for the committed
+ones. hdffor routes in no placement (the cells datasheet, Section 11), so
+its column gives the placement step of ``asg place hdffor`` alone, with
+the stage order of that time.
 
 .. list-table:: Table 4. Width with one rule relaxed
    :header-rows: 1

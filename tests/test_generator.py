@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as db
+
 from assuredgates import netlist, rules, template
-from assuredgates.layout import devices
-from assuredgates.place.model import place, row_limits
+from assuredgates.layout import devices, diffusion_lengths
+from assuredgates.place.model import Finger, Placement, place, row_limits
 from assuredgates.route.elements import RouteError
 from assuredgates.route.grid import build_grid, elements
 from assuredgates.route.model import route
@@ -152,3 +154,49 @@ def test_missing_rules_fail(tmp_path):
     result = asg("place", "hnor4_1", "--rules", str(copy / "absent.yaml"), cwd=copy)
     assert result.returncode != 0
     assert "rules file missing" in result.stderr
+
+
+# ---- a wider diffusion beside a narrower gate ------------------------------
+
+def series_pair(first_width, second_width):
+    """Two PMOS fingers in series on an uncontacted shared node."""
+    tech = template.tech()
+    _, uncontacted, _, _ = diffusion_lengths(tech)
+    fingers = {"a": Finger("a", "XA", "p", "mid", "ga", "VDD", first_width),
+               "b": Finger("b", "XB", "p", "out", "gb", "mid", second_width),
+               "c": Finger("c", "XC", "n", "out", "gc", "VSS", 420)}
+    first = 400
+    second = first + tech.gate_length + uncontacted
+    columns = [{"x": first, "p": {"finger": "a", "flip": True}, "n": None},
+               {"x": second, "p": {"finger": "b", "flip": True}, "n": None},
+               {"x": second + 1000, "p": None, "n": {"finger": "c", "flip": False}}]
+    placement = Placement("pair", 2400, 5, 490, 3300, columns,
+                          {"n": [False, False], "p": [True, False]},
+                          {"n": [False, False], "p": [False, False]}, fingers)
+    return tech, placement, first, second
+
+
+@pytest.mark.parametrize("first_width, second_width", [(840, 420), (420, 840)])
+def test_wider_diffusion_keeps_its_width_up_to_the_narrower_gate(first_width, second_width):
+    # The first drawings of hdffg's new latches stepped a wider diffusion
+    # down at its own gate when the narrower gate came after it, which the
+    # kit's LVS read as a 0.485 um device and DRC as Act.c and Gat.c.
+    tech, placement, first, second = series_pair(first_width, second_width)
+    activ = db.Region()
+    for box in devices(placement, tech).activ:
+        activ.insert(db.Box(*box))
+    wide = max(first_width, second_width)
+    low, high = first + tech.gate_length, second
+    if first_width > second_width:
+        high -= tech.poly_to_activ
+    else:
+        low += tech.poly_to_activ
+    needed = db.Region(db.Box(low, 3300 - wide, high, 3300))
+    assert (needed - activ).is_empty()
+
+    # and no diffusion of the wider width within Gat.d of the narrower gate
+    narrow_gate = second if first_width > second_width else first
+    near = db.Region(db.Box(narrow_gate - tech.poly_to_activ + 1, 3300 - wide,
+                            narrow_gate + tech.gate_length + tech.poly_to_activ - 1,
+                            3300 - min(first_width, second_width)))
+    assert (near & activ).is_empty()

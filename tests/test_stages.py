@@ -45,7 +45,7 @@ def test_bad_stage_file_fails(tmp_path, change, message):
 
 def test_committed_stage_file_reads():
     stages, pairs, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
-    assert [stage.name for stage in stages] == ["clock", "master", "slave"]
+    assert [stage.name for stage in stages] == ["input", "clock", "master", "slave"]
     assert ("m", "s") in pairs
 
 
@@ -130,9 +130,10 @@ def test_join_keeps_a_stage_whose_ports_face_one_side():
 
 def test_port_sides_of_hdffg():
     stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
-    clock, master, slave = (port_sides(hdffg(), stages, index) for index in range(3))
+    start, clock, master, slave = (port_sides(hdffg(), stages, index) for index in range(4))
+    assert start == {"di": {"right"}}
     assert clock == {"ck": {"right"}, "ckb": {"right"}}
-    assert master == {"ck": {"left", "right"}, "ckb": {"left", "right"}, "m": {"right"}}
+    assert master == {"di": {"left"}, "ck": {"left", "right"}, "ckb": {"left", "right"}, "m": {"right"}}
     assert slave == {"ck": {"left"}, "ckb": {"left"}, "m": {"left"}, "Q": {"right"}}
 
 
@@ -140,17 +141,23 @@ def hdffor():
     return netlist.read_cell(ROOT / "cells" / "hdffor.spice", "hdffor")
 
 
-def test_a_pin_of_two_stages_leaves_each_toward_the_other():
-    stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
+def test_a_pin_of_two_stages_leaves_each_toward_the_other(tmp_path):
+    # hdffor with its input inverter moved into the master: D then has
+    # gates in the clock gate and in the master.
+    text = (ROOT / "cells" / "hdffor.yaml").read_text()
+    text = text.replace(", XMN_I0, XMP_I0]", "]").replace("[XMN_M0,", "[XMN_I0, XMP_I0, XMN_M0,")
+    path = tmp_path / "hdffor.yaml"
+    path.write_text(text)
+    stages, _, _ = read_stages(path, hdffor())
     assert port_sides(hdffor(), stages, 0)["D"] == {"right"}
     assert port_sides(hdffor(), stages, 1)["D"] == {"left"}
 
 
 def test_nets_that_pass_over_a_stage():
     stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
-    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["s"], []]
+    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["sb"], []]
     stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
-    assert [passing(hdffg(), stages, index) for index in range(3)] == [[], [], []]
+    assert [passing(hdffg(), stages, index) for index in range(4)] == [[], ["di"], [], []]
 
 
 def test_input_pins_are_the_ports_on_gates_alone():

@@ -14,12 +14,19 @@ SUPPLIES = ("VDD", "VSS")
 
 # ---- extraction ----------------------------------------------------------
 
-def extract(root, config, name):
-    """build/extracted/NAME.spice, written by signoff extract."""
-    netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
+def extract(root, config, name, folder=None):
+    """build/extracted/NAME.spice written by signoff extract, or
+    FOLDER/extracted/NAME.spice with its logs beside, for a run that
+    must not share the build's copy."""
+    if folder is None:
+        netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
+        options = []
+    else:
+        netlist = Path(folder) / "extracted" / f"{name}.spice"
+        options = ["--out", str(Path(folder) / "extract"), "--to", str(Path(folder) / "extracted")]
     netlist.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["signoff", "extract", config, name], cwd=root,
+        done = subprocess.run(["signoff", "extract", config, name, *options], cwd=root,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise CharError(f"{name}: can't run signoff extract: {error}")
