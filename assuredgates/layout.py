@@ -124,9 +124,9 @@ def devices(placement, tech, row_pitch=frame.M1_ROW_PITCH):
                 left_edge = placement.columns[slot - 1]["x"] + gate_length
                 py0, py1 = finger_span(placement, previous[1])
                 # Step a wider diffusion Gat.d clear of the narrower gate
-                # beside it, whose poly runs on past its own diffusion: the
-                # gate after it, or the gate before it, which must keep its
-                # full width up to that step.
+                # beside it, whose poly runs on past its own diffusion. A
+                # wider finger before that gate keeps its full width up to
+                # the step, or LVS reads it narrower.
                 if y0 < py0 or y1 > py1:
                     activ.append((left_edge, max(y0, py0), x1, min(y1, py1)))
                     left_edge += tech.poly_to_activ

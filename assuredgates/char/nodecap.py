@@ -10,8 +10,9 @@ from pathlib import Path
 from . import spice
 from .flops import FlopError, locked_corner, ports_of
 
-# Admittance is read at one frequency, where the keepers' conductance,
-# tens of uS, is small against the node's susceptance.
+# Read the susceptance at one frequency: a keeper's conductance falls in
+# the real part, while the Miller share of a gate-drain capacitance
+# depends on the frequency, so the figure is given with it.
 FREQUENCY_HZ = 1e9
 
 # Each latch is read while it is open and driven, so that its operating
@@ -28,8 +29,8 @@ NODES = {"master": ("m", "mb"), "slave": ("s", "sb")}
 
 def probed(netlist, name, node):
     """The netlist with a unit AC current source into one node of the
-    cell: ngspice reaches an inner node by name only in .ic and .save, so
-    the source goes inside the subcircuit."""
+    cell. A source at the top level reaches an inner node as xcell.NODE
+    but not a port, so the source goes inside the subcircuit."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
