@@ -2,7 +2,6 @@
 # test_flops.py   flop bench: search, picks, failures, kit checks
 # ------------------------------------------------------------------------
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -102,26 +101,29 @@ def garbled_run(text):
     return run
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "time v(CLK) v(D) v(A) v(q) i(vdd) i(vCLK) i(vD) i(vA)\n0 0 0 0 0 0 0 0 0\n1e-9 0 0 nan 0 0 0 0 0\n",
-    "time v(CLK) v(D) v(A) v(q)\n0 0 0 0 0\n1e-9 0 0 0 0\n",
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time v(CLK) v(D) v(A) v(q) i(vdd) i(vCLK) i(vD) i(vA)\n0 0 0 0 0 0 0 0 0\n1e-9 0 0 nan 0 0 0 0 0\n",
+     "not a row of 9 numbers"),
+    ("time v(CLK) v(D) v(A) v(q)\n0 0 0 0 0\n1e-9 0 0 0 0\n", "expected"),
 ])
-def test_garbled_waveform_fails(monkeypatch, tmp_path, text):
+def test_garbled_waveform_fails(monkeypatch, tmp_path, text, message):
     monkeypatch.setattr(spice, "run", garbled_run(text))
     cell = flops.flop("hdffg")
     corner = dict(TYP, slew=0.0966, load=0.0234)
-    with pytest.raises(flops.FlopError):
+    with pytest.raises(flops.FlopError, match=message):
         flops.cycles(cell, ["Q", "CLK", "D", "A", "VDD", "VSS"], ROOT / "cells" / "hdffg.spice",
                      "", corner, tmp_path)
 
 
-@pytest.mark.parametrize("text", ["leak = 1.0e-10\n", "q = 1.2\n", "leak = garbled\nq = 1.2\n"])
-def test_garbled_leakage_output_fails(monkeypatch, tmp_path, text):
+@pytest.mark.parametrize("text, message", [("leak = 1.0e-10\n", "no leakage or no Q"),
+                                           ("q = 1.2\n", "no leakage or no Q"),
+                                           ("leak = garbled\nq = 1.2\n", "not a number")])
+def test_garbled_leakage_output_fails(monkeypatch, tmp_path, text, message):
     monkeypatch.setattr(spice, "run", lambda folder, deck: text)
     cell = flops.flop("hdffg")
     corner = dict(TYP, slew=0.0966, load=0.0234)
-    with pytest.raises(flops.FlopError):
+    with pytest.raises(flops.FlopError, match=message):
         flops.leakage(cell, ["Q", "CLK", "D", "A", "VDD", "VSS"], ROOT / "cells" / "hdffg.spice",
                       "", corner, tmp_path)
 
@@ -135,10 +137,6 @@ def test_input_changes_out_of_order_fail():
 
 # ---- the kit's flop against its own Liberty ------------------------------------
 
-needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("signoff") is None,
-                                 reason="ngspice or signoff missing")
-
-
 @pytest.fixture(scope="module")
 def kit_typ(tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit_flop")
@@ -147,7 +145,6 @@ def kit_typ(tmp_path_factory):
     return flops.measure(flops.KIT_FLOP, netlist, spice.header(corner), corner, folder, 2), netlist
 
 
-@needs_tools
 @pytest.mark.parametrize("edge, table", [("rise_ns", "cell_rise"), ("fall_ns", "cell_fall")])
 def test_kit_clock_to_q_against_its_liberty(kit_typ, edge, table):
     # The bench's extracted flop runs at 0.89 to 0.95 of the kit's table,
@@ -156,21 +153,18 @@ def test_kit_clock_to_q_against_its_liberty(kit_typ, edge, table):
     assert 0.85 <= kit_typ[0][edge] / liberty <= 1.00
 
 
-@needs_tools
 def test_kit_energy_against_its_liberty(kit_typ):
     # The CLK pin's internal energy for D = 0 held, rise plus fall, in fJ.
     liberty = cases.kit_clock_energy_d0(flops.SLEW_INDEX)
     assert kit_typ[0]["held_fJ"][0] == pytest.approx(liberty, rel=0.30)
 
 
-@needs_tools
 def test_kit_leakage_against_its_liberty(kit_typ):
     for state in kit_typ[0]["leakage"]:
         liberty = cases.kit_leakage(state["CLK"], state["D"], state["Q"])
         assert state["pW"] == pytest.approx(liberty, rel=0.20), state
 
 
-@needs_tools
 def test_kit_hold_against_a_deck_written_apart(kit_typ, tmp_path):
     # At the hold found Q keeps the old D within the bench's 10 % growth
     # of clock to Q; 25 ps sooner it does not.
@@ -184,7 +178,6 @@ def test_kit_hold_against_a_deck_written_apart(kit_typ, tmp_path):
 
 # ---- storage-node capacitance ------------------------------------------------
 
-@needs_tools
 def test_node_capacitance_against_a_hand_value(tmp_path):
     # 10 fF by hand; the 10 kohm leak must not move it.
     netlist = ROOT / "tests" / "cases" / "node_rc.spice"
