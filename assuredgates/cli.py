@@ -27,6 +27,8 @@ def command_place(args):
     if args.tries < 1:
         print("asg place: --tries must be at least 1", file=sys.stderr)
         return 2
+    if args.stage is not None or args.nets_alone or args.least_core:
+        return diagnose_place(args)
     root = Path(args.root)
     schematic = root / "cells" / f"{args.cell}.spice"
     gds = root / "build" / "gds" / f"{args.cell}.gds"
@@ -119,6 +121,99 @@ def command_place(args):
           f"{placement.stats['cpu_s']} s, routing {routing.stats['booleans']} Booleans "
           f"{routing.stats['constraints']} constraints {routing.stats['cpu_s']} s -> {gds}")
     return 0
+
+
+def diagnose_place(args):
+    """Why a flop does not route: a stage alone, each net alone, or the
+    least core of the whole cell's failed proof (review finding V1). The
+    verdicts go to build/place/CELL.diagnosis.json; nothing is drawn."""
+    from .place.model import PlaceError
+    from .place.stages import place_stages, read_metal2, read_stages
+    from .route.diagnose import Prover, least_core, nets_alone, stage_alone
+    from .route.elements import RouteError
+    from .route.model import route
+
+    root = Path(args.root)
+    out = root / "build" / "place" / f"{args.cell}.diagnosis.json"
+    try:
+        cell = netlist.read_cell(root / "cells" / f"{args.cell}.spice", args.cell)
+        stage_file = root / "cells" / f"{args.cell}.yaml"
+        if not stage_file.is_file():
+            print(f"asg place: {args.cell}: a diagnosis needs a flop's stage file", file=sys.stderr)
+            return 2
+        stages, _, _ = read_stages(stage_file, cell)
+        if args.stage is not None and args.stage not in [stage.name for stage in stages]:
+            print(f"asg place: {args.cell}: no stage {args.stage}; the stages are "
+                  f"{', '.join(stage.name for stage in stages)}", file=sys.stderr)
+            return 2
+        hard = rules.read_rules(args.rules)
+        tech = template.tech()
+        spans = read_metal2(stage_file)
+        placement = place_stages(cell, tech, hard, stage_file)
+        geometry = device_geometry(placement, tech, args.row_pitch)
+
+        # A stage's least core starts from all its nets, since the
+        # solver's own core need not be one (the cells datasheet, Section 11).
+        if args.stage is not None and args.least_core:
+            prover = Prover(cell, geometry, tech, spans, row_pitch=args.row_pitch,
+                            stage=(placement, stages, args.stage))
+            whole, _ = prover.prove(set(prover.nets))
+            if whole == "OPTIMAL":
+                print(f"asg place: {args.cell}: stage {args.stage} alone: routes, no core")
+                result, status = {"stage": args.stage, "routed": True}, 0
+            else:
+                result = {"stage": args.stage, "routed": False,
+                          "least": least_core(prover, prover.nets)}
+                print(f"asg place: {args.cell}: stage {args.stage}: least core "
+                      f"{', '.join(result['least']['nets'])}")
+                status = 1
+
+        # one stage
+        elif args.stage is not None:
+            result = stage_alone(cell, placement, geometry, tech, stages, args.stage, spans,
+                                 row_pitch=args.row_pitch)
+            verdict = "routes, no core" if result["routed"] else result["error"]
+            print(f"asg place: {args.cell}: stage {args.stage} alone: {verdict}")
+            status = 0 if result["routed"] else 1
+
+        # each net
+        elif args.nets_alone:
+            if args.stage is not None:
+                print("asg place: --nets-alone takes the whole cell, not --stage", file=sys.stderr)
+                return 2
+            prover = Prover(cell, geometry, tech, spans, row_pitch=args.row_pitch)
+            result = {"nets": nets_alone(prover)}
+            failed = [net for net, entry in result["nets"].items() if entry["status"] != "OPTIMAL"]
+            for net, entry in result["nets"].items():
+                print(f"asg place: {args.cell}: {net} alone: {entry['status']} "
+                      f"({entry['conflicts']} conflicts, {entry['cpu_s']} CPU s)")
+            status = 1 if failed else 0
+
+        # least core of the whole cell
+        else:
+            try:
+                route(cell, geometry, tech, row_pitch=args.row_pitch, spans=spans, flop=True)
+                print(f"asg place: {args.cell}: routes whole, so no core")
+                result, status = {"routed": True}, 0
+            except RouteError as error:
+                core = (error.stats.get("core") or {}).get("nets")
+                if not core:
+                    raise RouteError(f"the whole cell's proof named no core: {error}")
+                prover = Prover(cell, geometry, tech, spans, row_pitch=args.row_pitch)
+                result = {"routed": False, "core": [entry["net"] for entry in core],
+                          "least": least_core(prover, [entry["net"] for entry in core])}
+                print(f"asg place: {args.cell}: least core {', '.join(result['least']['nets'])} "
+                      f"of {', '.join(result['core'])}")
+                status = 1
+    except (netlist.NetlistError, rules.RulesError, kit.KitError, PlaceError, LayoutError,
+            RouteError) as error:
+        print(f"asg place: {args.cell}: {error}", file=sys.stderr)
+        return 1
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    result["sites"] = placement.sites
+    out.write_text(json.dumps(result, indent=2, sort_keys=True, default=str) + "\n")
+    return status
 
 
 # ---- lef -----------------------------------------------------------------
@@ -385,6 +480,14 @@ def parser():
                        help="placements tried before the cell fails")
     place.add_argument("--row-pitch", type=int, default=template.M1_ROW_PITCH,
                        help="Metal1 row pitch in nm")
+    place.add_argument("--stage", default=None,
+                       help="route one stage of a flop alone and name its core; draws nothing")
+    why = place.add_mutually_exclusive_group()
+    why.add_argument("--nets-alone", action="store_true",
+                     help="route each net of a flop alone; draws nothing")
+    why.add_argument("--least-core", action="store_true",
+                     help="shrink a failed proof's core by deletion, of the whole flop or of "
+                          "--stage's nets; draws nothing")
     place.set_defaults(run=command_place)
 
     lef = commands.add_parser("lef", help="write the LEF of one cell from its GDS")

@@ -7,6 +7,10 @@ import time
 from ortools.sat.python import cp_model
 
 # Limits are conflict counts, never seconds, so a run is repeatable.
+# Keep one worker on every machine: the interleaved search is
+# deterministic at any worker count, but its batch size follows the
+# count, and another batch gives another GDS, whose LEF is committed
+# (review finding V4).
 SEED = 1
 
 

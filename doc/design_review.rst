@@ -11,7 +11,8 @@ S2 are the two cases of the second review of the plan, which was made by
 reading the plan and the specification, with nothing simulated. T1 to T6
 are the findings of the review of placement by stages and pin access, and
 U1 to U4 those of the review of the flop targets, horizontal Metal2 and the
-budget. Each
+budget, and V1 to V4 those of the review of hdffor's clocking and the stage
+model's lanes. Each
 row gives the failing case in short, the fix that the plan or the project
 takes (or why there is none), and the test or run that covers it.
 
@@ -286,9 +287,53 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
        finds a via with one 0.21 um arc under M1.d by hand count. The
        hdffor trials of the cells datasheet, Section 11, are its runs.
 
+   * - V1
+     - high
+     - Routing each stage alone before the whole cell costs at least 2.1
+       core-minutes a flop, and a stage proved unroutable with its ports at
+       its sides does not prove the cell unroutable.
+     - The whole cell is routed first. ``asg place CELL --stage NAME``,
+       ``--nets-alone`` and ``--least-core`` say why a failed cell blocks,
+       draw nothing and are outside CI.
+     - tests/test_diagnose.py: a stage that routes names no core, the
+       34-device slave names one, an unknown stage exits with 2, and
+       deletion keeps each needed net of unequal cores in both orders.
+       hdffor's runs are in the cells datasheet, Table 11.
+   * - V2
+     - high
+     - hdffg's slave routes with m, ck and ckb at one edge, and hdffor's
+       slave must take sb there too.
+     - The levers act inside the slave first. One spare column puts S4's
+       NMOS and S3's PMOS in columns of their own, and the slave then
+       routes alone with sb on Metal2. hdffor is still not drawn: in
+       hdffg's order its master can't let sb pass, and with the clock
+       gate between the latches the whole cell fails where every stage
+       routes alone.
+     - ``asg place hdffor --stage slave`` routes on both orders of the
+       cells datasheet, Table 11, and the whole-cell proofs of that table
+       fail. plan:cell:hdffor stays on signoff/pending.
+   * - V3
+     - medium
+     - The lane count miscounts a split column either way and rejects
+       hdffg's master, which routes.
+     - Each net counts once in each column, a split column's heads as
+       their own nets' lanes, with three lanes a column.
+     - tests/test_stages.py: hdffg's placement passes, the 34-device
+       hdffor's fails at S4 with ckb, cks, s and sb, and a stage places at
+       the cap and not one under it.
+   * - V4
+     - low
+     - The stated reason for one worker was wrong.
+     - One worker stays, for the batch size that follows the worker
+       count, and ortools stays pinned, since the committed LEF is derived
+       from the GDS.
+     - assuredgates/solve.py and the cells datasheet, Section 4, give the
+       reason. hai22_1, hnor4_1 and hdffg rebuilt the same GDS, byte for
+       byte, in this issue's runs.
+
 3. Runs in this issue
 =====================
 
-R12, T4, T5, T6 and U1 have runs so far. The other rows stay "not yet run"
+R12, T4, T5, T6, U1 and V1 to V4 have runs so far. The other rows stay "not yet run"
 until the issue named in their last column lands, and the cells, blocks and
 study parts that they need are on signoff/pending.

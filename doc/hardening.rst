@@ -270,12 +270,13 @@ bottom edge.
 Each cell was placed again by ``asg place CELL --rules FILE`` in a copy of
 the project, with one rule of a copy of hard.yaml relaxed. Table 4 gives
 the width against the cell's width with every rule, 6 sites for hai22_1
-and hnor4_1, 20 sites for hdffg and 23 sites for hdffor. The flops'
-columns are of their first latches, before the input inverter of the
-cells datasheet, Section 12.2, and were not run again for the committed
-ones. hdffor routes in no placement (the cells datasheet, Section 11), so
-its column gives the placement step of ``asg place hdffor`` alone, with
-the stage order of that time.
+and hnor4_1, 20 sites for hdffg and 23 sites for hdffor. hdffg's column
+is of its first latches, before the input inverter of the cells
+datasheet, Section 12.2, and was not run again for the committed ones.
+hdffor routes in no placement (the cells datasheet, Section 11), so its
+column gives the placement step of ``asg place hdffor`` alone, the stage
+model's place_stages with a copy of hard.yaml, for the 32-device cell and
+its committed stage file.
 
 .. list-table:: Table 4. Width with one rule relaxed
    :header-rows: 1
@@ -326,6 +327,7 @@ build/place/hdffg.json, so the site is saved where master and slave meet,
 which only the storage rule holds apart. That placement does not route
 either, and its blocking core holds A, CLK, D, ck, ckb, m and mb. The
 storage rule therefore costs hdffg at most one site, and no relaxed rule
-gives a narrower routed cell. hdffor's master takes 10 sites because s
-passes over it, and no relaxed rule narrows any of its three stages. Its
+gives a narrower routed cell. No relaxed rule narrows any of hdffor's
+three stages, of 6, 8 and 10 sites, and no storage pair stands in
+neighbouring stages, since the clock gate lies between the latches. Its
 rows move as hdffg's do.

@@ -36,6 +36,12 @@ def stage_file(tmp_path, change):
     (lambda t: t.replace("[m,  s]", "[m,  nokit]"),                   "names nokit, which is no net"),
     (lambda t: t.replace("[m,  s]", "[m,  CLK]"),                     "storage net CLK has no drain"),
     (lambda t: t + "order: [slave]\n",                                "unknown key 'order'"),
+    (lambda t: t.replace("  - name: slave\n", "  - name: slave\n    spare_columns: 1\n"),
+     "stage slave takes spare columns or a split gap and gives no reason"),
+    (lambda t: t.replace("  - name: slave\n", "  - name: slave\n    spare_columns: -1\n"),
+     "spare_columns of stage slave must be a count"),
+    (lambda t: t.replace("  - name: slave\n", "  - name: slave\n    order: 1\n"),
+     "may give spare_columns or split_gap_um with a reason"),
     (lambda t: t.replace("stages:", "stages: [\n"),                   "not readable YAML"),
 ])
 def test_bad_stage_file_fails(tmp_path, change, message):
@@ -155,7 +161,7 @@ def test_a_pin_of_two_stages_leaves_each_toward_the_other(tmp_path):
 
 def test_nets_that_pass_over_a_stage():
     stages, _, _ = read_stages(ROOT / "cells" / "hdffor.yaml", hdffor())
-    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["sb"], []]
+    assert [passing(hdffor(), stages, index) for index in range(3)] == [[], ["m"], []]
     stages, _, _ = read_stages(ROOT / "cells" / "hdffg.yaml", hdffg())
     assert [passing(hdffg(), stages, index) for index in range(4)] == [[], ["di"], [], []]
 
@@ -222,40 +228,143 @@ def test_cut_gates_end_gat_c_past_their_own_diffusion(tmp_path):
 
 # ---- lanes ---------------------------------------------------------------
 
-def most_crossing(placement, sides):
-    """Most nets over one column boundary, as the placement model counts."""
-    slots = {}
-    for k, column in enumerate(placement.columns):
-        for kind in ("n", "p"):
-            if column[kind] is not None:
-                finger = placement.fingers[column[kind]["finger"]]
-                for net in (finger.drain, finger.gate, finger.source):
-                    slots.setdefault(net, []).append(k)
-    counts = [0] * (len(placement.columns) - 1)
-    for net, places in slots.items():
-        if net in ("VDD", "VSS") or net.startswith(("n1", "p1")):
-            continue
-        low = -1 if "left" in sides.get(net, ()) else min(places)
-        high = len(placement.columns) if "right" in sides.get(net, ()) else max(places)
-        for b in range(len(counts)):
-            counts[b] += low <= b < high
-    return max(counts)
+def most_lanes(placement, sides, cell):
+    """Most nets that take a lane in one column, as the model counts."""
+    from assuredgates.place.stages import lane_counts
+    return max(len(nets) for nets in lane_counts(placement, sides, cell.ports))
 
 
 @pytest.mark.parametrize("spare", [0, -1])
-def test_lanes_cap_the_nets_over_each_boundary(tmp_path, spare):
+def test_lanes_cap_the_nets_in_each_column(tmp_path, spare):
     from assuredgates import rules
     from assuredgates.place.model import place
     cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
     sides = {"a": {"left"}, "y": {"right"}, "ck": {"left"}, "ckb": {"left"}}
     free = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides)
-    limit = most_crossing(free, sides) + spare
+    limit = most_lanes(free, sides, cell) + spare
     try:
         capped = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=limit)
     except PlaceError as error:
         assert spare < 0 and "infeasible" in str(error)
         return
-    assert most_crossing(capped, sides) <= limit
+    assert most_lanes(capped, sides, cell) <= limit
+
+
+def test_a_spare_column_puts_the_clock_gates_in_columns_of_their_own(tmp_path):
+    from assuredgates import rules
+    from assuredgates.place.model import place
+    cell, hard = clocked_inverter(tmp_path), rules.read_rules(ROOT / "hard.yaml")
+    sides = {"a": {"left"}, "y": {"right"}, "ck": {"left"}, "ckb": {"left"}}
+
+    def gates(placement):
+        return [{placement.fingers[column[kind]["finger"]].gate
+                 for kind in ("p", "n") if column[kind] is not None} for column in placement.columns]
+
+    # ck under ckb in one column, then each in a column of its own
+    split = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=2)
+    assert {"ck", "ckb"} in gates(split)
+    unsplit = place(cell, template.tech(), hard, rows=ROWS, split=True, sides=sides, lanes=2, spare=1)
+    assert len(unsplit.columns) == len(split.columns) + 1
+    assert all(len(nets) == 1 for nets in gates(unsplit))
+
+
+@pytest.mark.parametrize("gap", [0, 480])
+def test_a_split_gap_holds_two_split_columns_apart(gap):
+    from assuredgates import rules
+    from assuredgates.layout import diffusion_lengths
+    from assuredgates.place.model import place
+    from assuredgates.place.stages import stage_cell
+    tech = template.tech()
+    cell = hdffg()
+    master = stage_cell(cell, Stage("master", [d.name for d in cell.devices if "_M" in d.name]))
+    sides = {"ck": {"left", "right"}, "ckb": {"left", "right"}, "di": {"left"}, "m": {"right"}}
+    placement = place(master, tech, rules.read_rules(ROOT / "hard.yaml"), rows=ROWS, split=True,
+                      sides=sides, lanes=3, split_gap=gap)
+    split = [k for k, column in enumerate(placement.columns)
+             if len({placement.fingers[column[kind]["finger"]].gate for kind in ("p", "n")}) == 2]
+    pairs = [(a, b) for a, b in zip(split, split[1:]) if b == a + 1]
+    assert pairs
+    contacted = diffusion_lengths(tech)[0]
+    for a, b in pairs:
+        pitch = placement.columns[b]["x"] - placement.columns[a]["x"]
+        assert pitch >= tech.gate_length + contacted + gap
+        if gap == 0:
+            assert pitch < tech.gate_length + contacted + 480
+
+
+# ---- lane counts of drawn placements ---------------------------------------
+
+def hdffor34(tmp_path):
+    """The 34-device hdffor's schematic, stages and placement at 0f12800."""
+    import sys
+    from assuredgates import rules
+    from assuredgates.place.model import Placement, fold
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import hdffor34 as case
+    path = tmp_path / "hdffor.spice"
+    path.write_text(case.SCHEMATIC)
+    cell = netlist.read_cell(path, "hdffor")
+    fingers = {f.name: f for f in fold(cell, template.tech(), rules.read_rules(ROOT / "hard.yaml"))}
+    columns = [{"x": x, "p": {"finger": p, "flip": pf}, "n": {"finger": n, "flip": nf}}
+               for x, p, pf, n, nf in case.COLUMNS]
+    merged = {"n": [bool(v) for v in case.MERGED_N], "p": [bool(v) for v in case.MERGED_P]}
+    contacted = {"n": [bool(v) for v in case.CONTACTED_N], "p": [bool(v) for v in case.CONTACTED_P]}
+    placement = Placement("hdffor", case.SITES * 480, case.SITES, case.NMOS_BOTTOM, case.PMOS_TOP,
+                          columns, merged, contacted, fingers,
+                          {"stage_columns": case.STAGE_COLUMNS, "routing": "whole"})
+    stages = [Stage(name, [fingers[columns[k][kind]["finger"]].device
+                           for k in range(first, last + 1) for kind in ("p", "n")])
+              for name, (first, last) in case.STAGE_COLUMNS.items()]
+    return cell, placement, stages
+
+
+def test_lane_counts_pass_hdffg_and_fail_the_34_device_slave(tmp_path):
+    from assuredgates import rules
+    from assuredgates.place.stages import LANES, lane_counts, place_stages
+    cell = hdffg()
+    placement = place_stages(cell, template.tech(), rules.read_rules(ROOT / "hard.yaml"),
+                             ROOT / "cells" / "hdffg.yaml")
+    assert max(len(nets) for nets in lane_counts(placement, {}, cell.ports)) <= LANES
+
+    # The slave's second split column, S4, holds the heads of ckb and cks
+    # with s and sb passing: one net over the cap.
+    cell, placement, _ = hdffor34(tmp_path)
+    counts = lane_counts(placement, {}, cell.ports)
+    over = [k for k, nets in enumerate(counts) if len(nets) > LANES]
+    first, last = placement.stats["stage_columns"]["slave"]
+    assert counts[13] == ["ckb", "cks", "s", "sb"]
+    assert 13 in over and first <= 13 <= last
+
+
+def passing_on_metal2(tmp_path, end):
+    """pass2 with n2 offered horizontal Metal2 from 0 to end um."""
+    cell, stages = passing_cell(tmp_path, "TWO")
+    stages.write_text(stages.read_text() + (
+        "horizontal_metal2:\n"
+        "  - rows_um: [1.68]\n"
+        f"    from_um: 0.0\n"
+        f"    to_um: {end}\n"
+        "    nets: [n2]\n"
+        "    reason: a test\n"))
+    return cell, stages
+
+
+def test_a_net_on_metal2_over_a_whole_stage_takes_no_lane(tmp_path):
+    from assuredgates import rules
+    from assuredgates.place.stages import place_stages
+    cell, stages = passing_on_metal2(tmp_path, 20.0)
+    placement = place_stages(cell, template.tech(), rules.read_rules(ROOT / "hard.yaml"), stages)
+    assert placement.stats["metal2_over"] == {"middle": ["n2"]}
+
+
+def test_a_net_on_metal2_over_part_of_a_stage_is_refused(tmp_path):
+    from assuredgates import rules
+    from assuredgates.place.stages import place_stages
+    cell, stages = passing_on_metal2(tmp_path, 1.0)
+    with pytest.raises(PlaceError, match=r"stage middle: n2 passes over it on horizontal Metal2, "
+                                         r"but no span of pass2.yaml offers it over the stage's "
+                                         r"whole gate range, x \d+\.\d+ to \d+\.\d+ um"):
+        place_stages(cell, template.tech(), rules.read_rules(ROOT / "hard.yaml"), stages)
 
 
 def most_over_a_pin(placement, sides, pin):
@@ -318,17 +427,17 @@ def passing_cell(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, over", [("TWO", 2), ("THREE", 3)])
-def test_pin_lanes_count_the_nets_passing_over_a_stage(tmp_path, name, over):
+def test_lanes_count_the_nets_passing_over_a_stage(tmp_path, name, over):
     from assuredgates import rules
-    from assuredgates.place.stages import PIN_LANES, place_stages
+    from assuredgates.place.stages import LANES, place_stages
     cell, stages = passing_cell(tmp_path, name)
     listed, _, _ = read_stages(stages, cell)
     assert len(passing(cell, listed, 1)) == over
     hard = rules.read_rules(ROOT / "hard.yaml")
 
-    # at the cap the stage places, one over it has no placement
-    if over <= PIN_LANES:
+    # under the cap the stage places; three nets fill the stage's lanes
+    if over < LANES:
         assert place_stages(cell, template.tech(), hard, stages).sites > 0
         return
-    with pytest.raises(PlaceError, match=r"-1 over an input pin's column"):
+    with pytest.raises(PlaceError, match=r"n1, n2, n4 pass over it, and only 3 Metal1 lanes"):
         place_stages(cell, template.tech(), hard, stages)

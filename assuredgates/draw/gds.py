@@ -113,7 +113,7 @@ def draw(cell_data, placement, devices, routing, tech, out_path):
 
     # minimum area
     for net in sorted(metal1):
-        metal1[net] = grow_to_area(cell_data.name, net, metal1, tech)
+        metal1[net] = grow_to_area(cell_data.name, net, metal1, tech, width)
         metal1[net] = widen_necks(cell_data.name, net, metal1, tech, width)
     for net, region in sorted(metal2.items()):
         for polygon in region.each():
@@ -219,36 +219,68 @@ def keep_out_of_others(net, metal1, tech):
     return others.sized(tech.m1_space - 1)
 
 
-def grow_to_area(cell_name, net, metal1, tech):
-    """Lengthen a piece under M1.d along its widest rectangle, up or down,
-    where the spacing to every other net allows."""
+def grow_to_area(cell_name, net, metal1, tech, width=None):
+    """Grow a piece under M1.d where the spacing to every other net, the
+    rails and the cell's sides allow: lengthened up or down along its
+    widest rectangle first, then left or right along its tallest, then
+    widened on both sides of either."""
     region = metal1[net]
     keep_out = keep_out_of_others(net, metal1, tech)
     low = frame.RAIL_HALF + tech.m1_space
     high = frame.HEIGHT - frame.RAIL_HALF - tech.m1_space
+    left = tech.m1_space // 2
+    right = (width if width is not None else region.bbox().right + tech.m1_space) - tech.m1_space // 2
     result = db.Region()
     for polygon in region.each():
         if polygon.area() >= tech.m1_area:
             result.insert(polygon)
             continue
-        widest = max((p.bbox() for p in db.Region(polygon).decompose_convex()),
-                     key=lambda b: (b.width(), b.area()))
-        needed = (tech.m1_area - polygon.area() + widest.width() - 1) // widest.width()
-        needed = ((needed + 9) // 10) * 10
         grown = None
-        for extension in (db.Box(widest.left, widest.top, widest.right, widest.top + needed),
-                          db.Box(widest.left, widest.bottom - needed, widest.right, widest.bottom)):
+        for extension in extensions(polygon, tech.m1_area):
             if extension.bottom < low or extension.top > high:
+                continue
+            own = polygon.bbox()
+            if extension.left < min(left, own.left) or extension.right > max(right, own.right):
                 continue
             if (db.Region(extension) & keep_out).is_empty():
                 grown = extension
                 break
         if grown is None:
+            near = sorted(name for name, other in metal1.items() if name != net
+                          and not (other & db.Region(polygon.bbox()).sized(2 * tech.m1_space)).is_empty())
+            boxed = f"; boxed in by {', '.join(near)}" if near else ""
             raise DrawError(f"{cell_name}: net {net} Metal1 area {polygon.area() / 1e6:.4f} um2 "
-                            f"is under M1.d and can't be lengthened")
+                            f"is under M1.d and can't be grown{boxed}")
         result.insert(polygon)
         result.insert(grown)
     return result.merged()
+
+
+def extensions(polygon, minimum):
+    """Boxes that bring a piece to the area minimum, in the order tried,
+    on the 10 nm steps of the drawing."""
+    pieces = [p.bbox() for p in db.Region(polygon).decompose_convex()]
+    widest = max(pieces, key=lambda b: (b.width(), b.area()))
+    tallest = max(pieces, key=lambda b: (b.height(), b.area()))
+    missing = minimum - polygon.area()
+
+    def step(sides, across):
+        needed = (missing + sides * across - 1) // (sides * across)
+        return (needed + 9) // 10 * 10
+
+    # lengthened
+    up_down = step(1, widest.width())
+    yield db.Box(widest.left, widest.top, widest.right, widest.top + up_down)
+    yield db.Box(widest.left, widest.bottom - up_down, widest.right, widest.bottom)
+    sideways = step(1, tallest.height())
+    yield db.Box(tallest.right, tallest.bottom, tallest.right + sideways, tallest.top)
+    yield db.Box(tallest.left - sideways, tallest.bottom, tallest.left, tallest.top)
+
+    # widened on both sides
+    half = step(2, widest.width())
+    yield db.Box(widest.left, widest.bottom - half, widest.right, widest.top + half)
+    half = step(2, tallest.height())
+    yield db.Box(tallest.left - half, tallest.bottom, tallest.right + half, tallest.top)
 
 
 def widen_necks(cell_name, net, metal1, tech, width):

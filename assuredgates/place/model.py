@@ -140,14 +140,16 @@ def chain_order(fingers):
 # ---- model ---------------------------------------------------------------
 
 def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, excluded=(), rows=None,
-          split=False, sides=None, lanes=None, pins=(), pin_lanes=None):
+          split=False, sides=None, lanes=None, pins=(), pin_lanes=None, spare=0, split_gap=0):
     """The narrowest placement, proved optimal. rows, if given, fixes the
     NMOS bottom and PMOS top edges (nm), as a staged flop passes them.
     split lets a column hold two gate nets, cut in the channel, and then
     every series node must lie in one piece of diffusion. sides names the
     edges, "left" or "right", where a stage's port nets leave it, lanes
-    caps the nets that cross each column boundary, and pin_lanes the nets
-    that pass over the gate column of one of the cell's input pins."""
+    caps the nets that take a lane in each column, and pin_lanes the nets
+    that pass over the gate column of one of the cell's input pins. spare
+    adds that many columns, each holding at least one device, and
+    split_gap (nm) holds two split columns side by side further apart."""
     sides = sides or {}
     fingers = fold(cell, tech, rules)
     fixed_rows = rows
@@ -162,6 +164,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     # With split columns any NMOS may stand over any PMOS, so the longer
     # row sets the column count.
     slots = max(len(rows["n"]), len(rows["p"])) if split else column_count(fingers)
+    slots += spare
     unit = GRID
 
     model = cp_model.CpModel()
@@ -313,12 +316,14 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
         spans.append(high - low)
 
     # ---- lanes -------------------------------------------------------------
-    # A net crosses a boundary when it has a terminal slot on each side, a
-    # port's edge counting as a slot beyond the row. Where a net's strap
-    # stands on the boundary the count takes it too, one over the truth.
+    # Each net takes one Metal1 lane in each column that it passes over, a
+    # port's edge counting as a slot beyond the row. At a split column the
+    # gate net of each row takes one as well, since both heads stand in the
+    # channel (the architecture, Section 4.1, review finding V3).
     if lanes is not None:
+        counted = sorted(set(signal) - internal)
         crossing = {}
-        for net in sorted(set(signal) - internal):
+        for net in counted:
             low = model.NewIntVar(-1, slots, f"lo_slot_{net}")
             high = model.NewIntVar(-1, slots, f"hi_slot_{net}")
             for f in fingers:
@@ -339,27 +344,64 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
                 model.Add(high >= b + 1).OnlyEnforceIf(after)
                 model.Add(high < b + 1).OnlyEnforceIf(after.Not())
                 crosses = model.NewBoolVar(f"cross_{net}_{b}")
-                model.Add(crosses >= before + after - 1)
+                model.AddBoolAnd([before, after]).OnlyEnforceIf(crosses)
+                model.AddBoolOr([before.Not(), after.Not(), crosses])
                 crossing.setdefault(b, {})[net] = crosses
-        for b in range(slots - 1):
-            model.Add(sum(crossing[b].values()) <= lanes)
+
+        # nets over each column
+        passing = {}
+        for k in range(slots):
+            for net in counted:
+                over = model.NewBoolVar(f"over_{net}_{k}")
+                model.AddBoolAnd([crossing[k - 1][net], crossing[k][net]]).OnlyEnforceIf(over)
+                model.AddBoolOr([crossing[k - 1][net].Not(), crossing[k][net].Not(), over])
+                passing[net, k] = over
+
+        # gate nets of each column, and the columns cut in two
+        gate_nets = sorted({f.gate for f in fingers} & set(counted))
+        gated = {}
+        for k in range(slots):
+            for net in gate_nets:
+                here = model.NewBoolVar(f"gate_{net}_{k}")
+                members = [assign[f.name, k] for f in fingers if f.gate == net]
+                model.AddBoolOr(members).OnlyEnforceIf(here)
+                model.AddBoolAnd([m.Not() for m in members]).OnlyEnforceIf(here.Not())
+                gated[net, k] = here
+        cuts = []
+        for k in range(slots):
+            cut = model.NewBoolVar(f"cut_{k}")
+            cuts.append(cut)
+            distinct = sum(gated[net, k] for net in gate_nets)
+            model.Add(distinct == 2).OnlyEnforceIf(cut)
+            model.Add(distinct <= 1).OnlyEnforceIf(cut.Not())
+            taken = []
+            for net in counted:
+                if net not in gate_nets:
+                    taken.append(passing[net, k])
+                    continue
+                head = model.NewBoolVar(f"head_{net}_{k}")
+                model.AddBoolAnd([gated[net, k], cut]).OnlyEnforceIf(head)
+                model.AddBoolOr([gated[net, k].Not(), cut.Not(), head])
+                lane = model.NewBoolVar(f"lane_{net}_{k}")
+                model.AddBoolOr([passing[net, k], head]).OnlyEnforceIf(lane)
+                model.AddImplication(passing[net, k], lane)
+                model.AddImplication(head, lane)
+                taken.append(lane)
+            model.Add(sum(taken) <= lanes)
+
+        # Two split columns side by side stand split_gap further apart,
+        # where their crossed heads leave the channel no room.
+        if split_gap:
+            for k in range(slots - 1):
+                model.Add(xs[k + 1] - xs[k] >= (gate + contacted + split_gap) // unit
+                          ).OnlyEnforceIf([cuts[k], cuts[k + 1]])
 
         # An input pin's two access points on one Metal2 track fill the
         # middle of the channel at its gate column.
-        for pin in sorted(set(pins) & set(signal)):
-            gated = [f for f in fingers if f.gate == pin]
+        for pin in sorted(set(pins) & set(counted)):
             for k in range(slots):
-                here = model.NewBoolVar(f"pin_{pin}_{k}")
-                model.AddBoolOr([assign[f.name, k] for f in gated]).OnlyEnforceIf(here)
-                model.AddBoolAnd([assign[f.name, k].Not() for f in gated]).OnlyEnforceIf(here.Not())
-                over = []
-                for net in crossing[k]:
-                    if net == pin:
-                        continue
-                    passes = model.NewBoolVar(f"over_{net}_{k}")
-                    model.Add(passes >= crossing[k - 1][net] + crossing[k][net] - 1)
-                    over.append(passes)
-                model.Add(sum(over) <= pin_lanes).OnlyEnforceIf(here)
+                over = [passing[net, k] for net in counted if net != pin]
+                model.Add(sum(over) <= pin_lanes).OnlyEnforceIf(gated[pin, k])
 
     gap = (p_top - wide_p // unit) - (n_bottom + wide_n // unit)
     inner_n = n_bottom + wide_n // unit
@@ -387,7 +429,7 @@ def place(cell, tech, rules, conflict_limit=CONFLICT_LIMIT, min_sites=1, exclude
     # ---- solve -----------------------------------------------------------
     solver, status, stats = solve(model, conflict_limit)
     if status == cp_model.INFEASIBLE:
-        lanes_text = "" if lanes is None else f", with {lanes} Metal1 lanes a column boundary"
+        lanes_text = "" if lanes is None else f", with {lanes} Metal1 lanes a column"
         if lanes is not None and pins:
             lanes_text += f" and {pin_lanes} over an input pin's column"
         raise PlaceError(f"{cell.name}: placement infeasible under hard.yaml "

@@ -17,19 +17,24 @@ from .model import CONFLICT_LIMIT, GRID, Placement, PlaceError, fold, place, row
 
 STAGE_KEYS = ("stages", "storage_pairs", "routing", "horizontal_metal2")
 
-# Metal1 lanes past a one-contact strap: rows 1.26 to 2.52 um on the
-# 0.21 um grid, every other row for two nets (M1.a plus M1.b is 0.34 um).
-# At an input pin's gate column its access points take the middle two.
-LANES     = 4
-PIN_LANES = 2
+# Metal1 lanes of a column, each net counted once. hdffg's slave routes
+# with three at its split columns, and the 34-device hdffor's, with four
+# at S4, does not (review finding V3). Three nets pass over an input
+# pin's gate column as well, since the grid offers the pin's access
+# points on every Metal1 row of a Metal2 track, and hdffor's clock gate
+# routes with ck, ckb and sb over CLK (the cells datasheet, Section 11).
+LANES     = 3
+PIN_LANES = 3
 
 
 # ---- stage file ----------------------------------------------------------
 
 @dataclass
 class Stage:
-    name:    str
-    devices: list
+    name:      str
+    devices:   list
+    spare:     int = 0            # columns beyond the longer row, for unsplit gates
+    split_gap: int = 0            # nm added between two split columns side by side
 
 
 def read_stages(path, cell):
@@ -46,8 +51,19 @@ def read_stages(path, cell):
     seen, stages = {}, []
     for entry in entries:
         if not (isinstance(entry, dict) and isinstance(entry.get("name"), str)
-                and isinstance(entry.get("devices"), list)):
-            raise PlaceError(f"{path}: a stage needs a name and a list of devices")
+                and isinstance(entry.get("devices"), list)
+                and set(entry) <= {"name", "devices", "spare_columns", "split_gap_um", "reason"}):
+            raise PlaceError(f"{path}: a stage needs a name and a list of devices, and may give "
+                             f"spare_columns or split_gap_um with a reason")
+        spare = entry.get("spare_columns", 0)
+        if not (isinstance(spare, int) and not isinstance(spare, bool) and spare >= 0):
+            raise PlaceError(f"{path}: spare_columns of stage {entry['name']} must be a count")
+        gap = entry.get("split_gap_um", 0)
+        if not (isinstance(gap, (int, float)) and not isinstance(gap, bool) and gap >= 0):
+            raise PlaceError(f"{path}: split_gap_um of stage {entry['name']} must be a length")
+        if (spare or gap) and not (isinstance(entry.get("reason"), str) and entry["reason"].strip()):
+            raise PlaceError(f"{path}: stage {entry['name']} takes spare columns or a split gap "
+                             f"and gives no reason")
         for device in entry["devices"]:
             if device not in known:
                 raise PlaceError(f"{path}: stage {entry['name']} names {device}, "
@@ -56,7 +72,7 @@ def read_stages(path, cell):
                 raise PlaceError(f"{path}: {device} is named twice, "
                                  f"in stages {seen[device]} and {entry['name']}")
             seen[device] = entry["name"]
-        stages.append(Stage(entry["name"], list(entry["devices"])))
+        stages.append(Stage(entry["name"], list(entry["devices"]), spare, round(gap * 1000)))
     missing = sorted(known - set(seen))
     if missing:
         raise PlaceError(f"{path}: {missing[0]} is in no stage")
@@ -365,11 +381,17 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
     """Each stage proved optimal at the cell's row edges, then joined."""
     stages, pairs, routing = read_stages(stage_file, cell)
     rows = cell_rows(cell, tech, rules)
+    spans = read_metal2(stage_file)
 
     # each stage alone
     options, fingers, stats = [], {}, {"rows_nm": list(rows), "stages": {}}
+    on_metal2 = {}
     for index, stage in enumerate(stages):
+        # A passing net that the file offers horizontal Metal2 takes no
+        # Metal1 lane; the join must then find its span over the stage.
         over = passing(cell, stages, index)
+        on_metal2[stage.name] = [net for net in over if offered(spans, cell, net)]
+        over = [net for net in over if net not in on_metal2[stage.name]]
         if len(over) >= LANES:
             raise PlaceError(f"stage {stage.name}: {', '.join(over)} pass over it, "
                              f"and only {LANES} Metal1 lanes cross a strap")
@@ -378,7 +400,8 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
         # cap under zero leaves no placement for a stage with a pin's gate.
         placement = place(stage_cell(cell, stage), tech, rules, conflict_limit, rows=rows, split=True,
                           sides=port_sides(cell, stages, index), lanes=LANES - len(over),
-                          pins=input_pins(cell), pin_lanes=PIN_LANES - len(over))
+                          pins=input_pins(cell), pin_lanes=PIN_LANES - len(over), spare=stage.spare,
+                          split_gap=stage.split_gap)
         placement.stats.pop("signature", None)
         stats["stages"][stage.name] = dict(placement.stats, sites=placement.sites)
         regions = devices(placement, tech).regions
@@ -410,8 +433,81 @@ def place_stages(cell, tech, rules, stage_file, conflict_limit=CONFLICT_LIMIT):
     stats["order"] = [stage.name for stage in stages]
     stats["routing"] = routing
     stats["flipped"] = [stage.name for stage, flipped in zip(stages, flips) if flipped]
-    return Placement(cell.name, sites * frame.SITE, sites, rows[0], rows[1], columns,
-                     merged, contacted, fingers, stats)
+    stats["metal2_over"] = {name: nets for name, nets in on_metal2.items() if nets}
+    placement = Placement(cell.name, sites * frame.SITE, sites, rows[0], rows[1], columns,
+                          merged, contacted, fingers, stats)
+
+    # spans over every stage that a Metal2 net passes
+    for name, nets in on_metal2.items():
+        first, last = stats["stage_columns"][name]
+        low = placement.columns[first]["x"]
+        high = placement.columns[last]["x"] + tech.gate_length
+        for net in nets:
+            if not covered(spans, cell, net, low, high):
+                raise PlaceError(f"stage {name}: {net} passes over it on horizontal Metal2, but no "
+                                 f"span of {Path(stage_file).name} offers it over the stage's whole "
+                                 f"gate range, x {low / 1000:.3f} to {high / 1000:.3f} um")
+    return placement
+
+
+def offered(spans, cell, net):
+    """Whether a span offers the net horizontal Metal2: an inner net that
+    the span names, or any inner net where it names none."""
+    if net in cell.ports or net in SUPPLY_NETS:
+        return False
+    return any(not span.nets or net in span.nets for span in spans)
+
+
+def covered(spans, cell, net, low, high):
+    """Whether the spans that offer the net reach from low to high (nm)
+    without a gap, on any of their rows."""
+    reach = low
+    for span in sorted(spans, key=lambda span: span.start):
+        if not offered([span], cell, net):
+            continue
+        if span.start <= reach:
+            reach = max(reach, span.end)
+    return reach >= high
+
+
+def lane_counts(placement, sides, ports):
+    """Nets that take a Metal1 lane in each column, as the placement model
+    counts them: a net over the column, and each gate net of a split
+    column. ports are the cell's, or a stage's shared nets."""
+    slots, gates = {}, []
+    for k, column in enumerate(placement.columns):
+        here = set()
+        for kind in ("n", "p"):
+            if column[kind] is None:
+                continue
+            finger = placement.fingers[column[kind]["finger"]]
+            here.add(finger.gate)
+            for net in (finger.drain, finger.gate, finger.source):
+                slots.setdefault(net, set()).add(k)
+        gates.append(here)
+    diffusion = {}
+    for finger in placement.fingers.values():
+        for net in (finger.drain, finger.source):
+            diffusion[net] = diffusion.get(net, 0) + 1
+    gate_nets = {finger.gate for finger in placement.fingers.values()}
+    count = len(placement.columns)
+    result = []
+    for k in range(count):
+        nets = set()
+        for net, places in slots.items():
+            if net in SUPPLY_NETS:
+                continue
+            # series nodes join in diffusion and take no lane
+            if diffusion.get(net) == 2 and net not in gate_nets and net not in ports:
+                continue
+            low = -1 if "left" in sides.get(net, ()) else min(places)
+            high = count if "right" in sides.get(net, ()) else max(places)
+            if low < k < high:
+                nets.add(net)
+        if len(gates[k]) == 2:
+            nets |= gates[k]
+        result.append(sorted(nets))
+    return result
 
 
 def windows(placement, tech):

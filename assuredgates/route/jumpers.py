@@ -30,17 +30,26 @@ def add_gates(grid, cell, devices, tech):
                 continue
             yield j, y
 
+    poly_half = tech.gate_length // 2
+
     def add_heads(gate, vertex, name, nets, legal=None):
         i = columns.index(gate.x)
         for j, y in head_rows(gate):
             if legal is not None and j not in legal:
                 continue
+            # A gate of one row ends Gat.d short of the other row's widest
+            # diffusion; a head beyond that end takes a stem of poly to it.
+            stem = []
+            if legal is None and y - pad_poly > gate.box[3]:
+                stem = [("GatPoly", (gate.x - poly_half, gate.box[3], gate.x + poly_half, y))]
+            if legal is None and y + pad_poly < gate.box[1]:
+                stem = [("GatPoly", (gate.x - poly_half, y, gate.x + poly_half, gate.box[1]))]
             for turn, m1_pad_half in (("h", m1_cont), ("v", m1_cont[::-1])):
                 element = Element(f"gc{turn}_{name}_{j}", [
                     ("Cont",    box_around(gate.x, y, cont_half, cont_half)),
                     ("GatPoly", box_around(gate.x, y, pad_poly, pad_poly)),
                     ("Metal1",  box_around(gate.x, y, *m1_pad_half)),
-                ], set(nets))
+                ] + stem, set(nets))
                 grid.arcs.append(Arc(element, (vertex(j), m1(i, j))))
 
     for gate in devices.gates:
@@ -53,7 +62,6 @@ def add_gates(grid, cell, devices, tech):
     # poly in the channel: a cut gate grows along its own line, and a
     # jumper joins gate heads of one net beyond Gat.c of every diffusion
     # (the architecture, Section 4.2)
-    poly_half = tech.gate_length // 2
 
     def clear(box, space):
         return all(distance(box, activ) >= space for activ in devices.activ)
@@ -70,7 +78,10 @@ def add_gates(grid, cell, devices, tech):
         if len(parts) == 1:
             gate = parts[0]
             vertex = f"gate_{gate.key()}"
-            ends.append((x, {j: vertex for j in range(len(rows))}, {gate.net}))
+            # a jumper meets the gate's own poly, which ends short of the
+            # other row where the gate has one row
+            ends.append((x, {j: vertex for j, y in enumerate(rows) if gate.box[1] <= y <= gate.box[3]},
+                         {gate.net}))
             continue
         lower = next(gate for gate in parts if gate.kinds == "n")
         upper = next(gate for gate in parts if gate.kinds == "p")

@@ -107,18 +107,30 @@ def route_stages(cell, devices, tech, windows, order, conflict_limit=CONFLICT_LI
     return Routing(cell.name, shapes, {"passes": stats})
 
 
+def make_grid(cell, devices, tech, row_pitch, metal2, only=None, window=None, fixed=(),
+              supplies=True, reserve=(), spans=(), flop=False):
+    """The grid, with horizontal Metal2 where the cell's file offers it,
+    left to a pass's nets and window where only names them."""
+    grid = build_grid(cell, devices, tech, row_pitch, metal2, fixed)
+    if spans and metal2:
+        offer_spans(grid, cell, tech, spans, flop)
+    if only is not None:
+        restrict(grid, set(only), window, supplies, set(reserve))
+    return grid
+
+
 def route_layers(cell, devices, tech, conflict_limit, pin_access, row_pitch, metal2,
                  only=None, window=None, fixed=(), supplies=True, reserve=(), spans=(), flop=False,
-                 core=True):
+                 core=True, edges=None):
     layers = "Metal1 and Metal2" if metal2 else "Metal1 alone"
 
-    # grid, and horizontal Metal2 where the cell's file offers it
+    # grid, and the edge terminals of a stage routed alone
     def grid_now():
-        grid = build_grid(cell, devices, tech, row_pitch, metal2, fixed)
-        if spans and metal2:
-            offer_spans(grid, cell, tech, spans, flop)
-        if only is not None:
-            restrict(grid, set(only), window, supplies, set(reserve))
+        grid = make_grid(cell, devices, tech, row_pitch, metal2, only, window, fixed, supplies,
+                         reserve, spans, flop)
+        if edges:
+            from .diagnose import add_edges
+            add_edges(grid, edges, window)
         return grid
 
     grid = grid_now()
@@ -291,8 +303,12 @@ def build_model(cell, grid, tech, pin_access, core=False):
                 elif choice is not None and vertex in choice:
                     demand = choice[vertex]
                 model.Add(balance == demand)
-            if sink is not None and sink not in vertices:
-                raise RouteError(f"{cell.name}: routing infeasible: net {net} terminal {sink} has no reachable wire")
+            # A root with no wire would get no flow balance, and the model
+            # would then be infeasible with no reason given.
+            for end in (root, sink):
+                if end is not None and end not in vertices:
+                    raise RouteError(f"{cell.name}: routing infeasible: net {net} terminal {end} "
+                                     f"has no reachable wire")
 
     # chosen pads are drawn, on their net, one via pitch apart on a track
     chosen = {}

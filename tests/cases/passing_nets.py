@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 # The left stage makes nets that only the right stage reads, so they pass
 # over the middle stage, which holds input pin A's gate. TWO has two such
-# nets, the input-pin lane cap exactly, and THREE one more.
+# nets, one under the lane cap, and THREE three, which fill it.
 
 TWO = """\
 * two nets, n1 and n2, pass over the stage of pin A
