@@ -142,6 +142,9 @@ def diagnose_place(args):
             print(f"asg place: {args.cell}: a diagnosis needs a flop's stage file", file=sys.stderr)
             return 2
         stages, _, _ = read_stages(stage_file, cell)
+        if args.stage is not None and args.nets_alone:
+            print("asg place: --nets-alone takes the whole cell, not --stage", file=sys.stderr)
+            return 2
         if args.stage is not None and args.stage not in [stage.name for stage in stages]:
             print(f"asg place: {args.cell}: no stage {args.stage}; the stages are "
                   f"{', '.join(stage.name for stage in stages)}", file=sys.stderr)
@@ -178,9 +181,6 @@ def diagnose_place(args):
 
         # each net
         elif args.nets_alone:
-            if args.stage is not None:
-                print("asg place: --nets-alone takes the whole cell, not --stage", file=sys.stderr)
-                return 2
             prover = Prover(cell, geometry, tech, spans, row_pitch=args.row_pitch)
             result = {"nets": nets_alone(prover)}
             failed = [net for net, entry in result["nets"].items() if entry["status"] != "OPTIMAL"]
@@ -196,12 +196,13 @@ def diagnose_place(args):
                 print(f"asg place: {args.cell}: routes whole, so no core")
                 result, status = {"routed": True}, 0
             except RouteError as error:
-                core = (error.stats.get("core") or {}).get("nets")
-                if not core:
-                    raise RouteError(f"the whole cell's proof named no core: {error}")
+                # Start from every net where the solver named no core or
+                # one that does not fail alone.
+                named = [entry["net"] for entry in (error.stats.get("core") or {}).get("nets") or []]
                 prover = Prover(cell, geometry, tech, spans, row_pitch=args.row_pitch)
-                result = {"routed": False, "core": [entry["net"] for entry in core],
-                          "least": least_core(prover, [entry["net"] for entry in core])}
+                failing = named and prover.prove(set(named))[0] == "INFEASIBLE"
+                start = named if failing else prover.nets
+                result = {"routed": False, "core": named, "least": least_core(prover, start)}
                 print(f"asg place: {args.cell}: least core {', '.join(result['least']['nets'])} "
                       f"of {', '.join(result['core'])}")
                 status = 1

@@ -2,7 +2,7 @@
 
 assuredgates is a hardened add-on to the IHP SG13G2 standard cells (sg13g2_stdcell) for the slow read-out registers of detector electronics. Its cells sit in the kit's rows (height 3.78 um, site CoreSite), abut the kit's cells in every flip, and tie their wells inside each cell. Hardening comes from layout rules in hard.yaml (tap distance, storage-node spacing, NMOS to PMOS spacing and straight gates), never from enclosed gates. The first release is the central set: the gated flops hdffg and hdffor, and the gates hai22_1 and hnor4_1.
 
-The cells are generated, not drawn by hand. Each starts as a SPICE schematic written by hand in cells/. `asg place` orders and folds its transistors with a CP-SAT integer program, routes it on the cell's track grid with a SAT model, and writes the GDS with klayout.db; `asg lef` writes its LEF from that GDS. A flop, hdffg today, has a stage file cells/CELL.yaml: its stages are placed one by one and joined, and it is routed in one model over the cell, with poly jumpers in the channel; it takes about seven minutes on one core. Where a flop does not route, three runs outside CI say why, and draw nothing: `asg place CELL --stage NAME` routes one stage alone with its ports at its sides, `--nets-alone` routes each net with the others' flow removed, and `--least-core` shrinks a failed proof's blocking core by deletion; each writes build/place/CELL.diagnosis.json. `asg char` leaves the flops out until their characterisation is written. The design is described in doc/, and doc/design_review.rst tracks the review findings.
+The cells are generated, not drawn by hand. Each starts as a SPICE schematic written by hand in cells/. `asg place` orders and folds its transistors with a CP-SAT integer program, routes it on the cell's track grid with a SAT model, and writes the GDS with klayout.db; `asg lef` writes its LEF from that GDS. A flop, hdffg today, has a stage file cells/CELL.yaml: its stages are placed one by one and joined, and it is routed in one model over the cell, with poly jumpers in the channel; it takes about seven minutes on one core. Where a flop does not route, three runs outside CI say why, and draw nothing: `asg place CELL --stage NAME` routes one stage alone with its ports at its sides, `--nets-alone` routes each net with the others' flow removed, and `--least-core` shrinks a failed proof's blocking core by deletion, of the whole cell or, with `--stage`, of one stage; each writes build/place/CELL.diagnosis.json. `asg char` leaves the flops out until their characterisation is written. The design is described in doc/, and doc/design_review.rst tracks the review findings.
 
 `asg harden CELL` measures the hardening rules of hard.yaml on the cell's GDS with a checker of its own and writes build/hard/CELL.json; `asg harden --kit sg13g2_a22oi_1` measures a kit cell the same way. It exits with 1 on a violation and 2 on an input it can't read. Section 4 of the hardening datasheet describes the method.
 
