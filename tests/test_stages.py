@@ -231,7 +231,7 @@ def test_cut_gates_end_gat_c_past_their_own_diffusion(tmp_path):
 def most_lanes(placement, sides, cell):
     """Most nets that take a lane in one column, as the model counts."""
     from assuredgates.place.stages import lane_counts
-    return max(len(nets) for nets in lane_counts(placement, sides, cell.ports))
+    return max(len(nets) for nets in lane_counts(placement, sides, cell))
 
 
 @pytest.mark.parametrize("spare", [0, -1])
@@ -324,12 +324,12 @@ def test_lane_counts_pass_hdffg_and_fail_the_34_device_slave(tmp_path):
     cell = hdffg()
     placement = place_stages(cell, template.tech(), rules.read_rules(ROOT / "hard.yaml"),
                              ROOT / "cells" / "hdffg.yaml")
-    assert max(len(nets) for nets in lane_counts(placement, {}, cell.ports)) <= LANES
+    assert max(len(nets) for nets in lane_counts(placement, {}, cell)) <= LANES
 
     # The slave's second split column, S4, holds the heads of ckb and cks
     # with s and sb passing: one net over the cap.
     cell, placement, _ = hdffor34(tmp_path)
-    counts = lane_counts(placement, {}, cell.ports)
+    counts = lane_counts(placement, {}, cell)
     over = [k for k, nets in enumerate(counts) if len(nets) > LANES]
     first, last = placement.stats["stage_columns"]["slave"]
     assert counts[13] == ["ckb", "cks", "s", "sb"]

@@ -13,7 +13,8 @@ from ..layout import devices, diffusion_lengths
 from ..netlist import SUPPLY_NETS, Cell
 from ..rules import read_mapping
 from ..solve import solve
-from .model import CONFLICT_LIMIT, GRID, Placement, PlaceError, fold, place, row_limits
+from .model import (CONFLICT_LIMIT, GRID, Placement, PlaceError, fold, internal_nets, place,
+                    row_limits)
 
 STAGE_KEYS = ("stages", "storage_pairs", "routing", "horizontal_metal2")
 
@@ -470,10 +471,10 @@ def covered(spans, cell, net, low, high):
     return reach >= high
 
 
-def lane_counts(placement, sides, ports):
+def lane_counts(placement, sides, cell):
     """Nets that take a Metal1 lane in each column, as the placement model
     counts them: a net over the column, and each gate net of a split
-    column. ports are the cell's, or a stage's shared nets."""
+    column. cell is the whole cell, or a stage as a cell of its own."""
     slots, gates = {}, []
     for k, column in enumerate(placement.columns):
         here = set()
@@ -485,23 +486,16 @@ def lane_counts(placement, sides, ports):
             for net in (finger.drain, finger.gate, finger.source):
                 slots.setdefault(net, set()).add(k)
         gates.append(here)
-    diffusion = {}
-    for finger in placement.fingers.values():
-        for net in (finger.drain, finger.source):
-            diffusion[net] = diffusion.get(net, 0) + 1
-    gate_nets = {finger.gate for finger in placement.fingers.values()}
+
+    # series nodes join in diffusion and take no lane
+    counted = set(slots) - set(SUPPLY_NETS) - internal_nets(cell, placement.fingers.values())
     count = len(placement.columns)
     result = []
     for k in range(count):
         nets = set()
-        for net, places in slots.items():
-            if net in SUPPLY_NETS:
-                continue
-            # series nodes join in diffusion and take no lane
-            if diffusion.get(net) == 2 and net not in gate_nets and net not in ports:
-                continue
-            low = -1 if "left" in sides.get(net, ()) else min(places)
-            high = count if "right" in sides.get(net, ()) else max(places)
+        for net in counted:
+            low = -1 if "left" in sides.get(net, ()) else min(slots[net])
+            high = count if "right" in sides.get(net, ()) else max(slots[net])
             if low < k < high:
                 nets.add(net)
         if len(gates[k]) == 2:
