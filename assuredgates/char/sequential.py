@@ -339,9 +339,9 @@ def windows(events, ramps, stop):
     return found
 
 
-def row_job(cell, corner, slew_index, slews, loads, folder):
+def row_job(cell, corner, slew_index, slews, loads, folder, step=STEP_NS):
     """One table row: CLK to Q at every load, and the pins' energies and
-    charges at the capacitance load."""
+    charges at the capacitance load. step is the largest time step."""
     kind, vdd = cell.kind, corner["vdd"]
     slew = slews[slew_index]
     half = phase([slew], loads[-1])
@@ -349,7 +349,7 @@ def row_job(cell, corner, slew_index, slews, loads, folder):
     ramps = {pin: ramp_of(slew) for pin in waves}
     instances = [Instance(f"l{index}", waves, ramps, load) for index, load in enumerate(loads)]
     text, names = deck(f"{cell.name} row {slew_index} at {corner['name']}", cell,
-                       spice.header(corner), vdd, instances, stop + STOP_MARGIN_NS)
+                       spice.header(corner), vdd, instances, stop + STOP_MARGIN_NS, step)
     where = f"{cell.name} {corner['name']} slew {slew} ns"
     try:
         return row_figures(cell, vdd, simulate(folder, text, names), windows(events, ramps, stop),
