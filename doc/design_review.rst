@@ -50,7 +50,7 @@ or stage (the architecture, Section 1, Figure 1) whose run will cover it.
      - One ngspice process per table row, rise and fall in one run, five
        bisection steps from a seeded bracket, study benches run once.
      - For the two gates and hdffg at both corners, ``asg char`` makes 1343
-       ngspice runs in 942.0 s held to 2 cores (the cells datasheet,
+       ngspice runs in 1064.6 s held to 2 cores (the cells datasheet,
        Section 13.5), with constraint tables 4 by 4. hdffor's runs are not
        made yet, and the first CI run that holds every step resets the
        budget from the times that .ci/run prints.

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 # The slow Liberty's CLK to Q tables at the lightest load are held to a run
 # of the project's own row deck at a largest step of 1 ps, on hdffg drawn
-# and extracted here, within the tolerance of a re-simulation: 5 % or 2 ps.
+# and extracted here, within the tolerance of signoff's arcs check.
 
 import shutil
 from pathlib import Path
@@ -22,8 +22,8 @@ SLOW = ROOT / "lib" / "assuredgates_slow_1p08V_125C.lib"
 SLEW_INDEX   = 1                 # 0.0966 ns
 LOAD_INDEX   = 0                 # 0.001 pF
 FINE_STEP_NS = 0.001             # a fiftieth of Q's edge there
-SHARE        = 0.05
-FLOOR_NS     = 0.002
+SHARE        = 0.05              # signoff's arcs tolerance: 5 %
+FLOOR_NS     = 0.002             # or 2 ps
 
 # Liberty table: row field and edge
 TABLES = {
@@ -57,15 +57,17 @@ def test_tolerance_at_its_limits(table, fine, passes):
 
 @pytest.fixture(scope="module")
 def fine_row(hdffg_extracted, tmp_path_factory):
-    """The row deck at slow, slew 0.0966 ns, with the lightest two loads:
-    the second is the one at which the pins' charges are taken."""
+    """The row deck at slow, slew 0.0966 ns, with the lightest load's
+    transient at the fine step and every other at its own."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; this check can't run")
     corner = flops.locked_corner(ROOT, "slow")
     slews, loads = kit_index()
+    steps = [sequential.row_step(load) for load in loads]
+    steps[LOAD_INDEX] = FINE_STEP_NS
     cell = sequential.flop_cell("hdffg", hdffg_extracted, 1.0)
-    return sequential.row_job(cell, corner, SLEW_INDEX, slews, loads[:2],
-                              tmp_path_factory.mktemp("row"), FINE_STEP_NS)
+    return sequential.row_job(cell, corner, SLEW_INDEX, slews, loads,
+                              tmp_path_factory.mktemp("row"), steps)
 
 
 @pytest.mark.parametrize("name", list(TABLES))

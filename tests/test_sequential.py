@@ -147,7 +147,43 @@ def test_pulse_narrower_than_its_ramps_fails():
     ramps = {pin: 0.2 for pin in run.waves}
     instance = sequential.Instance("r0", run.waves, ramps, 0.02)
     with pytest.raises(CharError, match="CLK of r0: input changes closer than one ramp"):
-        sequential.deck("pulse", cell, "", 1.2, [instance], run.stop)
+        sequential.deck("pulse", cell, "", 1.2, [instance], run.stop, [(0.05, None)])
+
+
+def row_instance(cell, tag):
+    waves, _, _ = sequential.row_waves(cell, 2.0)
+    return sequential.Instance(tag, waves, {pin: 0.161 for pin in waves}, 0.001)
+
+
+def test_row_deck_runs_each_load_at_its_own_step():
+    cell = gated_cell()
+    text, _ = sequential.deck("row", cell, "", 1.2, [row_instance(cell, "row")], 24.0,
+                              [(0.0045, 0.001), (0.02, 0.3)])
+    lines = text.splitlines()
+    first, second = lines.index("alter cload_row 0.001p"), lines.index("alter cload_row 0.3p")
+    assert lines[first + 1] == "tran 0.00045n 24n 0 0.0045n"
+    assert lines[first + 2].startswith("wrdata wave0.txt ")
+    assert lines[second + 1] == "tran 0.002n 24n 0 0.02n"
+    assert lines[second + 2].startswith("wrdata wave1.txt ")
+
+
+def test_row_step_is_a_tenth_of_the_edge_held_to_the_row_step():
+    # the gates' guess of an edge: 20 ps plus 25 ns per pF
+    assert sequential.row_step(0.001) == pytest.approx(0.0045)
+    assert sequential.row_step(0.0234) == sequential.STEP_NS
+
+
+def test_a_load_for_several_instances_fails():
+    cell = gated_cell()
+    instances = [row_instance(cell, "l0"), row_instance(cell, "l1")]
+    with pytest.raises(CharError, match="a load of 0.001 pF for 2 instances"):
+        sequential.deck("row", cell, "", 1.2, instances, 24.0, [(0.0045, 0.001)])
+
+
+def test_row_with_a_step_short_fails(tmp_path):
+    corner = {"name": "typ", "vdd": 1.2}
+    with pytest.raises(CharError, match="1 steps for 7 loads"):
+        sequential.row_job(gated_cell(), corner, 1, *sequential.kit_index(), tmp_path, [0.001])
 
 
 # ---- failures ----------------------------------------------------------------
@@ -178,7 +214,7 @@ def flop_project(tmp_path, monkeypatch, netlist_text, ngspice=None):
 
 
 GARBLED_NGSPICE = """#!/bin/sh
-printf 'time v(x)\\n0 1.2 garbled\\n' > wave.txt
+printf 'time v(x)\\n0 1.2 garbled\\n' > wave0.txt
 echo 'leak = not-a-number'
 echo 'q = 0'
 exit 0

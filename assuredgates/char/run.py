@@ -91,11 +91,15 @@ class Job:
                 f"({side}) slew {self.slew} ns")
 
 
+def largest_step(load):
+    """A tenth of an output edge guessed from the load, in ns."""
+    return min(max((EDGE_BASE_NS + EDGE_NS_PER_PF * load) / 10, STEP_LIMITS_NS[0]), STEP_LIMITS_NS[1])
+
+
 def window(slew, load):
     ramp = slew / RAMP_SHARE
     stop = START_NS + WINDOW_RAMPS * ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load
-    step = min(max((EDGE_BASE_NS + EDGE_NS_PER_PF * load) / 10, STEP_LIMITS_NS[0]), STEP_LIMITS_NS[1])
-    return ramp, stop, step
+    return ramp, stop, largest_step(load)
 
 
 def pwl(rising, ramp, vdd):

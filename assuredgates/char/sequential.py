@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import logic, spice
 from .flops import GROWTH, RAIL_SHARE, FlopError, Wave, held_deck, printed_leakage, worse
-from .run import CharError, gather, kit_index
+from .run import CharError, gather, kit_index, largest_step
 from .waveform import WaveformError, crossing, integral, read_table
 
 
@@ -46,9 +46,11 @@ PHASE_NS_PER_PF  = 20.0
 # Share of an event's window, at its end, whose mean current is leakage.
 REST_SHARE       = 0.25
 
-# Largest time step of a table row and of a search, the time before a
-# ramp at which its window opens, and the time a run goes on past its
-# last judged point.
+# Largest time step of a search and of a table row's transient, the time
+# before a ramp at which its window opens, and the time a run goes on past
+# its last judged point. A row's transient takes the gates' tenth of its
+# load's output edge, held to STEP_NS, since the latches' own edges do not
+# slow with Q's load.
 STEP_NS          = 0.02
 SEARCH_STEP_NS   = 0.05
 GUARD_NS         = 0.01
@@ -193,7 +195,10 @@ class Instance:
     start:  dict = None          # inner node: level at time 0
 
 
-def deck(title, cell, header, vdd, instances, stop, step=STEP_NS):
+def deck(title, cell, header, vdd, instances, stop, steps):
+    """steps holds one (largest step, load) pair a transient, each written
+    to wave{index}.txt. A load alters the one instance's load before its
+    transient, and None keeps every instance's own."""
     lines = [title, f".include {cell.netlist.resolve()}", header, spice.OPTIONS]
     names = []
     for item in instances:
@@ -212,25 +217,36 @@ def deck(title, cell, header, vdd, instances, stop, step=STEP_NS):
         names += [f"v({pin}_{tag})" for pin in item.waves]
         names += [f"v({cell.kind.output}_{tag})", f"i(vdd_{tag})"]
         names += [f"i(v{pin}_{tag})" for pin in item.waves]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
-              f"wrdata wave.txt {' '.join(names)}", "quit", ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (step, load) in enumerate(steps):
+        if load is not None:
+            if len(instances) != 1:
+                raise CharError(f"a load of {load} pF for {len(instances)} instances")
+            lines.append(f"alter cload_{instances[0].tag} {load}p")
+        lines += [f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
+                  f"wrdata wave{index}.txt {' '.join(names)}"]
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), names
 
 
-def simulate(folder, text, names):
-    """Run a deck; its columns by lower-case name, time in ns. A waveform
-    left by an earlier run in the folder goes first, so that it can't be
-    read as this one's."""
-    (Path(folder) / "wave.txt").unlink(missing_ok=True)
+def simulate(folder, text, names, count=1):
+    """Run a deck of count transients; for each, its columns by lower-case
+    name, time in ns. Waveforms left by an earlier run in the folder go
+    first, so that none can be read as this one's."""
+    files = [Path(folder) / f"wave{index}.txt" for index in range(count)]
+    for file in files:
+        file.unlink(missing_ok=True)
+    tables = []
     try:
         spice.run(folder, text)
-        columns = read_table(Path(folder) / "wave.txt", names)
+        for file in files:
+            columns = read_table(file, names)
+            table = dict(zip(["time", *(name.lower() for name in names)], columns))
+            table["time"] = [time * 1e9 for time in table["time"]]
+            tables.append(table)
     except (spice.SpiceError, WaveformError) as error:
         raise CharError(f"{folder}: {error}")
-    table = dict(zip(["time", *(name.lower() for name in names)], columns))
-    table["time"] = [time * 1e9 for time in table["time"]]
-    return table
+    return tables
 
 
 class View:
@@ -339,33 +355,43 @@ def windows(events, ramps, stop):
     return found
 
 
-def row_job(cell, corner, slew_index, slews, loads, folder, step=STEP_NS):
-    """One table row: CLK to Q at every load, and the pins' energies and
-    charges at the capacitance load. step is the largest time step."""
-    kind, vdd = cell.kind, corner["vdd"]
+def row_step(load):
+    """Largest time step of a row's transient at one load, in ns."""
+    return min(largest_step(load), STEP_NS)
+
+
+def row_job(cell, corner, slew_index, slews, loads, folder, steps=None):
+    """One table row in one ngspice run: CLK to Q at every load, each in
+    its own transient, and the pins' energies and charges at the
+    capacitance load. steps, one a load, replace row_step's."""
+    vdd = corner["vdd"]
     slew = slews[slew_index]
     half = phase([slew], loads[-1])
     waves, events, stop = row_waves(cell, half)
     ramps = {pin: ramp_of(slew) for pin in waves}
-    instances = [Instance(f"l{index}", waves, ramps, load) for index, load in enumerate(loads)]
+    steps = [row_step(load) for load in loads] if steps is None else steps
+    if len(steps) != len(loads):
+        raise CharError(f"{len(steps)} steps for {len(loads)} loads")
+    instance = Instance("row", waves, ramps, loads[0])
     text, names = deck(f"{cell.name} row {slew_index} at {corner['name']}", cell,
-                       spice.header(corner), vdd, instances, stop + STOP_MARGIN_NS, step)
+                       spice.header(corner), vdd, [instance], stop + STOP_MARGIN_NS,
+                       list(zip(steps, loads)))
     where = f"{cell.name} {corner['name']} slew {slew} ns"
     try:
-        return row_figures(cell, vdd, simulate(folder, text, names), windows(events, ramps, stop),
-                           ramps, slew_index, loads, where)
+        return row_figures(cell, vdd, simulate(folder, text, names, len(loads)),
+                           windows(events, ramps, stop), ramps, slew_index, loads, where)
     except CharError as error:
         raise CharError(f"{where}: {error}")
 
 
-def row_figures(cell, vdd, table, spans, ramps, slew_index, loads, where):
-    """Figures of one row's run: see row_job."""
+def row_figures(cell, vdd, tables, spans, ramps, slew_index, loads, where):
+    """Figures of one row's run, a table a load: see row_job."""
     kind = cell.kind
 
     # stored values
     rows = []
     for index, load in enumerate(loads):
-        view = View(table, f"l{index}", vdd)
+        view = View(tables[index], "row", vdd)
         for name, level in (("q_rise", 1), ("held_1", 1), ("q_fall", 0), ("held_0", 0)):
             end = spans[f"{name}_clock_fall"][1]
             volts = view.at(kind.output, end)
@@ -395,7 +421,7 @@ def row_figures(cell, vdd, table, spans, ramps, slew_index, loads, where):
         rows.append(row)
 
     # pins at the capacitance load
-    view = View(table, f"l{CAPACITANCE_POINT[1]}", vdd)
+    view = View(tables[CAPACITANCE_POINT[1]], "row", vdd)
     pins = {}
 
     def edge_energy(name):
@@ -672,8 +698,8 @@ def evaluator(cell, corner, case, slews, references, folder, made):
         made.append(step)
         stop = max(run.stop for run in runs) + STOP_MARGIN_NS
         text, names = deck(f"{cell.name} {describe(case)} round {step}", cell, spice.header(corner),
-                           vdd, instances, stop, SEARCH_STEP_NS)
-        table = simulate(Path(folder) / f"round{step}", text, names)
+                           vdd, instances, stop, [(SEARCH_STEP_NS, None)])
+        (table,) = simulate(Path(folder) / f"round{step}", text, names)
         return [judge(View(table, instance.tag, vdd), kind, run, references, ramp_of(slews[1]), vdd)
                 for instance, run in zip(instances, runs)]
     return evaluate
